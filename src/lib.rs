@@ -1,0 +1,25 @@
+// jolly-pair library
+
+pub mod comparator;
+pub mod layout;
+pub mod spice;
+
+use std::fmt;
+use std::path::Path;
+
+#[derive(Debug)]
+pub struct Error(pub String);
+
+impl Error {
+    pub fn file(path: &Path, cause: impl fmt::Display) -> Error {
+        Error(format!("{}: {}", path.display(), cause))
+    }
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}

@@ -1,0 +1,68 @@
+// Design file errors
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn views(design: &Path, folder: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
+        .arg("views")
+        .arg("--design")
+        .arg(design)
+        .arg("--netlist")
+        .arg(folder.join("comparator.spice"))
+        .arg("--gds")
+        .arg(folder.join("comparator.gds"))
+        .arg("--lef")
+        .arg(folder.join("comparator.lef"))
+        .output()
+        .expect("the jolly-pair binary runs");
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+fn assert_refused(design: &Path, folder: &Path) {
+    let (passed, message) = views(design, folder);
+    println!("error printed: {message}");
+    assert!(!passed, "a bad design file must fail");
+    assert!(message.contains(&design.display().to_string()), "the error must name {}", design.display());
+    let written: Vec<_> = fs::read_dir(folder).unwrap().collect();
+    assert!(written.is_empty(), "nothing may be written, found {written:?}");
+}
+
+#[test]
+fn missing_design_file_is_refused() {
+    let folder = scratch("missing");
+    fs::create_dir_all(folder.join("out")).unwrap();
+    assert_refused(&folder.join("absent.toml"), &folder.join("out"));
+}
+
+#[test]
+fn garbled_design_file_is_refused() {
+    let folder = scratch("garbled");
+    fs::create_dir_all(folder.join("out")).unwrap();
+    assert_refused(Path::new("tests/cases/garbled_design.toml"), &folder.join("out"));
+}
+
+#[test]
+fn unknown_unit_is_refused() {
+    let folder = scratch("unknown_unit");
+    fs::create_dir_all(folder.join("out")).unwrap();
+    assert_refused(Path::new("tests/cases/unknown_unit_design.toml"), &folder.join("out"));
+}
+
+#[test]
+fn committed_design_writes_every_view() {
+    let folder = scratch("committed");
+    let (passed, message) = views(Path::new("design/comparator.toml"), &folder);
+    assert!(passed, "the committed design must build: {message}");
+    for name in ["comparator.spice", "comparator.gds", "comparator.lef"] {
+        assert!(folder.join(name).exists(), "{name} is missing");
+    }
+}
