@@ -205,12 +205,12 @@ impl Comparator {
     pub fn hand_sized() -> Comparator {
         let unit = |kind, w_um, l_um, ng| Unit { kind, w_um, l_um, ng };
         let mut units = BTreeMap::new();
-        units.insert("pair".to_string(), unit(Kind::Nmos, 40.0, 1.0, 4));
-        units.insert("load".to_string(), unit(Kind::Pmos, 2.0, 20.0, 1));
-        units.insert("mirror".to_string(), unit(Kind::Nmos, 2.0, 8.0, 1));
-        units.insert("cascode".to_string(), unit(Kind::Nmos, 8.0, 2.0, 2));
-        units.insert("cascode_bias".to_string(), unit(Kind::Nmos, 1.0, 8.0, 1));
-        units.insert("source".to_string(), unit(Kind::Pmos, 2.0, 8.0, 1));
+        units.insert("pair".to_string(), unit(Kind::Nmos, 40.0, 0.85, 4));
+        units.insert("load".to_string(), unit(Kind::Pmos, 0.5, 10.0, 1));
+        units.insert("mirror".to_string(), unit(Kind::Nmos, 15.0, 4.0, 2));
+        units.insert("cascode".to_string(), unit(Kind::Nmos, 8.0, 1.0, 1));
+        units.insert("cascode_bias".to_string(), unit(Kind::Nmos, 0.5, 3.05, 1));
+        units.insert("source".to_string(), unit(Kind::Pmos, 1.0, 4.0, 1));
 
         let group = |name: &str, role: &str, unit: &str, count, nets: [&str; 3], row| Group {
             name: name.into(),
@@ -224,18 +224,18 @@ impl Comparator {
         };
         let groups = vec![
             group("MB", "reference diode", "mirror", 2, ["ibias", "ibias", "vss"], Row::Nbias),
-            group("MT", "tail mirror", "mirror", 4, ["tm", "ibias", "vss"], Row::Nbias),
-            group("MTC", "tail cascode", "cascode", 1, ["tail", "vcasc", "tm"], Row::Nbias),
+            group("MT", "tail mirror", "mirror", 16, ["tm", "ibias", "vss"], Row::Nbias),
+            group("MTC", "tail cascode", "cascode", 8, ["tail", "vcasc", "tm"], Row::Nbias),
             group("MBN", "cascode-bias sink", "mirror", 1, ["pb", "ibias", "vss"], Row::Nbias),
             group("MBC", "cascode-bias diode", "cascode_bias", 1, ["vcasc", "vcasc", "vss"], Row::Nbias),
-            group("M6", "second-stage sink", "mirror", 8, ["out", "ibias", "vss"], Row::Nbias),
-            group("M1", "input, diode side", "pair", 2, ["d1", "inn", "tail"], Row::Pair),
-            group("M2", "input, output side", "pair", 2, ["o1", "inp", "tail"], Row::Pair),
+            group("M6", "second-stage sink", "mirror", 12, ["out", "ibias", "vss"], Row::Nbias),
+            group("M1", "input, diode side", "pair", 4, ["d1", "inn", "tail"], Row::Pair),
+            group("M2", "input, output side", "pair", 4, ["o1", "inp", "tail"], Row::Pair),
             group("M3", "load diode", "load", 2, ["d1", "d1", "vdd"], Row::Load),
             group("M4", "load output", "load", 2, ["o1", "d1", "vdd"], Row::Load),
-            group("M5", "second stage", "load", 4, ["out", "o1", "vdd"], Row::Pbias),
+            group("M5", "second stage", "load", 3, ["out", "o1", "vdd"], Row::Pbias),
             group("MPB", "cascode-bias PMOS diode", "source", 1, ["pb", "pb", "vdd"], Row::Pbias),
-            group("MPC", "cascode-bias source", "source", 1, ["vcasc", "pb", "vdd"], Row::Pbias),
+            group("MPC", "cascode-bias source", "source", 2, ["vcasc", "pb", "vdd"], Row::Pbias),
         ];
         Comparator {
             cell: "comparator".into(),

@@ -14,9 +14,8 @@ use mos::{draw_unit, MosDrawing, Terminal};
 use rules::*;
 
 pub const ROW_ORDER: [Row; 4] = [Row::Nbias, Row::Pair, Row::Load, Row::Pbias];
-pub const SPINE_GAP: i32 = 1200;
 
-// Short Metal2 pieces are stretched to this run, so each meets Mn.d (0.144 um2) at its width.
+// Short Metal2 to Metal4 pieces are stretched to this run, so each meets Mn.d (0.144 um2) at its width.
 pub const MIN_METAL2_RUN: i32 = 650;
 
 #[derive(Debug, Clone)]
@@ -34,6 +33,12 @@ struct Stub {
     x: i32,
     y: i32,
     up: bool,
+}
+
+struct Channel {
+    base: i32,
+    nets: Vec<String>,
+    stubs: Vec<Stub>,
 }
 
 #[derive(Debug, Clone)]
@@ -196,6 +201,42 @@ fn nets_in(stubs: &[Stub], up: bool, order: &[String]) -> Vec<String> {
     order.iter().filter(|net| stubs.iter().any(|stub| stub.up == up && &stub.net == *net)).cloned().collect()
 }
 
+fn row_width(slots: &[Slot], units: &BTreeMap<String, MosDrawing>) -> i32 {
+    slots.iter().map(|slot| units[&slot.unit].width + UNIT_GAP).sum()
+}
+
+// Fold a bias row that is wider than the widest matched row into several rows, each in its own ring.
+pub fn fold_rows(design: &Comparator, units: &BTreeMap<String, MosDrawing>) -> Vec<(Row, Vec<Slot>)> {
+    let limit = [Row::Pair, Row::Load]
+        .iter()
+        .map(|row| row_width(&slots(design, *row), units))
+        .max()
+        .unwrap_or(0);
+    let mut rows = Vec::new();
+    for row in ROW_ORDER {
+        let all = slots(design, row);
+        if all.is_empty() {
+            continue;
+        }
+        if row.matched() || row_width(&all, units) <= limit {
+            rows.push((row, all));
+            continue;
+        }
+        let pieces = (row_width(&all, units) + limit - 1) / limit.max(1);
+        let target = row_width(&all, units) / pieces;
+        let mut current: Vec<Slot> = Vec::new();
+        for slot in all {
+            let width = units[&slot.unit].width + UNIT_GAP;
+            if !current.is_empty() && row_width(&current, units) + width > target + width / 2 {
+                rows.push((row, std::mem::take(&mut current)));
+            }
+            current.push(slot);
+        }
+        rows.push((row, current));
+    }
+    rows
+}
+
 pub fn draw(design: &Comparator) -> Result<Layout, Error> {
     // draw each unit once
     let mut units = BTreeMap::new();
@@ -208,72 +249,83 @@ pub fn draw(design: &Comparator) -> Result<Layout, Error> {
 
     let nets = design.nets();
     let via_reach = VIA_SIZE / 2 + METAL_OVER_VIA_END;
-    let spine_x = |net: &str| {
-        let index = nets.iter().position(|candidate| candidate == net).expect("every net is listed") as i32;
-        -SPINE_GAP - index * SPINE_PITCH
-    };
 
     // stack rows with a routing channel below and above each
     let mut drawing = Drawing::default();
-    let mut tracks: Vec<(String, i32, i32)> = Vec::new();
+    let mut channels: Vec<Channel> = Vec::new();
     let mut rows = Vec::new();
     let mut cursor = 0;
-    for row in ROW_ORDER {
-        let row_slots = slots(design, row);
-        if row_slots.is_empty() {
-            continue;
-        }
+    for (row, row_slots) in fold_rows(design, &units) {
         let drawn = draw_row(design, row, &row_slots, &units);
-        let mut channel = |cursor: &mut i32, up: bool, stubs: &[Stub], shift: i32, drawing: &mut Drawing| {
-            for (index, net) in nets_in(stubs, up, &nets).iter().enumerate() {
-                let y = *cursor + index as i32 * TRACK_PITCH + TRACK_WIDTH / 2;
-                let mut reach = spine_x(net);
-                for stub in stubs.iter().filter(|stub| stub.up == up && &stub.net == net) {
-                    let from = stub.y + shift;
-                    let low = from.min(y) - via_reach;
-                    let high = (from.max(y) + via_reach).max(low + MIN_METAL2_RUN);
-                    drawing.push(Rect::new(Layer::Metal2, stub.x - STUB_WIDTH / 2, low, stub.x - STUB_WIDTH / 2 + STUB_WIDTH, high));
-                    drawing.push(Rect::centred(Layer::Via2, stub.x, y, VIA_SIZE, VIA_SIZE));
-                    reach = reach.max(stub.x);
-                }
-                drawing.push(Rect::new(
-                    Layer::Metal3,
-                    spine_x(net) - via_reach,
-                    y - TRACK_WIDTH / 2,
-                    reach + via_reach,
-                    y - TRACK_WIDTH / 2 + TRACK_WIDTH,
-                ));
-                drawing.push(Rect::centred(Layer::Via2, spine_x(net), y, VIA_SIZE, VIA_SIZE));
-                tracks.push((net.clone(), y, reach));
-            }
-        };
-
-        let below = nets_in(&drawn.stubs, false, &nets).len() as i32;
-        let shift = cursor + below * TRACK_PITCH + CHANNEL_GAP - drawn.bottom;
-        let mut bottom_cursor = cursor;
-        channel(&mut bottom_cursor, false, &drawn.stubs, shift, &mut drawing);
+        let below = nets_in(&drawn.stubs, false, &nets);
+        let shift = cursor + below.len() as i32 * TRACK_PITCH + CHANNEL_GAP - drawn.bottom;
+        let placed: Vec<Stub> = drawn.stubs.iter().map(|stub| Stub { y: stub.y + shift, ..stub.clone() }).collect();
+        channels.push(Channel { base: cursor, nets: below, stubs: placed.iter().filter(|stub| !stub.up).cloned().collect() });
         drawing.extend(&drawn.drawing, 0, shift);
         cursor = drawn.top + shift + CHANNEL_GAP;
-        let above = nets_in(&drawn.stubs, true, &nets).len() as i32;
-        let mut top_cursor = cursor;
-        channel(&mut top_cursor, true, &drawn.stubs, shift, &mut drawing);
-        cursor += above * TRACK_PITCH + CHANNEL_GAP;
+        let above = nets_in(&drawn.stubs, true, &nets);
+        let height = above.len() as i32 * TRACK_PITCH;
+        channels.push(Channel { base: cursor, nets: above, stubs: placed.into_iter().filter(|stub| stub.up).collect() });
+        cursor += height + CHANNEL_GAP;
         rows.push((row, row_slots));
     }
 
-    // run a spine for every net and pin the ports
+    // Give a spine only to a port or a net that joins channels, near the middle of its stubs to keep it short.
+    let mut wanted: Vec<(i32, String)> = Vec::new();
     for net in &nets {
-        let ys: Vec<i32> = tracks.iter().filter(|(name, _, _)| name == net).map(|(_, y, _)| *y).collect();
-        let (Some(low), Some(high)) = (ys.iter().min(), ys.iter().max()) else {
+        let reached = channels.iter().filter(|channel| channel.nets.contains(net)).count();
+        if reached == 0 {
             return Err(Error(format!("net {net} reaches no routing channel")));
-        };
-        let x = spine_x(net);
+        }
+        if reached > 1 || design.ports.contains(net) {
+            let xs: Vec<i64> = channels.iter().flat_map(|channel| channel.stubs.iter()).filter(|stub| &stub.net == net).map(|stub| stub.x as i64).collect();
+            let middle = (xs.iter().sum::<i64>() / xs.len() as i64) as i32;
+            wanted.push((middle - middle.rem_euclid(GRID), net.clone()));
+        }
+    }
+    wanted.sort();
+    let mut spines: BTreeMap<String, i32> = BTreeMap::new();
+    let mut last = i32::MIN / 2;
+    for (x, net) in wanted {
+        let x = x.max(last + SPINE_PITCH);
+        spines.insert(net, x);
+        last = x;
+    }
+
+    // draw stubs and tracks
+    let mut reached: BTreeMap<String, (i32, i32)> = BTreeMap::new();
+    for channel in &channels {
+        for (index, net) in channel.nets.iter().enumerate() {
+            let y = channel.base + index as i32 * TRACK_PITCH + TRACK_WIDTH / 2;
+            let mut span = (i32::MAX, i32::MIN);
+            for stub in channel.stubs.iter().filter(|stub| &stub.net == net) {
+                let low = stub.y.min(y) - via_reach;
+                let high = (stub.y.max(y) + via_reach).max(low + MIN_METAL2_RUN);
+                drawing.push(Rect::new(Layer::Metal2, stub.x - STUB_WIDTH / 2, low, stub.x - STUB_WIDTH / 2 + STUB_WIDTH, high));
+                drawing.push(Rect::centred(Layer::Via2, stub.x, y, VIA_SIZE, VIA_SIZE));
+                span = (span.0.min(stub.x), span.1.max(stub.x));
+            }
+            if let Some(x) = spines.get(net) {
+                drawing.push(Rect::centred(Layer::Via3, *x, y, VIA_SIZE, VIA_SIZE));
+                span = (span.0.min(*x), span.1.max(*x));
+                let ends = reached.entry(net.clone()).or_insert((y, y));
+                *ends = (ends.0.min(y), ends.1.max(y));
+            }
+            let left = span.0 - via_reach;
+            let right = (span.1 + via_reach).max(left + MIN_METAL2_RUN);
+            drawing.push(Rect::new(Layer::Metal3, left, y - TRACK_WIDTH / 2, right, y - TRACK_WIDTH / 2 + TRACK_WIDTH));
+        }
+    }
+
+    // draw the spines and pin the ports
+    for (net, x) in &spines {
+        let (low, high) = reached[net];
         let bottom = low - via_reach;
         let top = (high + via_reach).max(bottom + MIN_METAL2_RUN);
-        let spine = Rect::new(Layer::Metal2, x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top);
+        let spine = Rect::new(Layer::Metal4, x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top);
         drawing.push(spine);
         if design.ports.contains(net) {
-            drawing.labels.push(Label { text: net.clone(), x, y: (spine.y0 + spine.y1) / 2 / GRID * GRID, pin: spine });
+            drawing.labels.push(Label { text: net.clone(), x: *x, y: (spine.y0 + spine.y1) / 2 / GRID * GRID, pin: spine });
         }
     }
 

@@ -16,6 +16,8 @@ pub enum Layer {
     Metal2,
     Via2,
     Metal3,
+    Via3,
+    Metal4,
 }
 
 impl Layer {
@@ -32,6 +34,8 @@ impl Layer {
             Layer::Metal2 => (10, 0),
             Layer::Via2 => (29, 0),
             Layer::Metal3 => (30, 0),
+            Layer::Via3 => (49, 0),
+            Layer::Metal4 => (50, 0),
         }
     }
 
@@ -40,6 +44,7 @@ impl Layer {
             Layer::Metal1 => Some("Metal1"),
             Layer::Metal2 => Some("Metal2"),
             Layer::Metal3 => Some("Metal3"),
+            Layer::Metal4 => Some("Metal4"),
             _ => None,
         }
     }
@@ -54,18 +59,18 @@ impl Layer {
             Layer::NWell => NWELL_WIDTH,
             Layer::ThickGateOx => TGO_WIDTH,
             Layer::Metal1 => METAL1_WIDTH,
-            Layer::Via1 | Layer::Via2 => VIA_SIZE,
-            Layer::Metal2 | Layer::Metal3 => METAL_WIDTH,
+            Layer::Via1 | Layer::Via2 | Layer::Via3 => VIA_SIZE,
+            Layer::Metal2 | Layer::Metal3 | Layer::Metal4 => METAL_WIDTH,
         }
     }
 
     pub fn is_cut(self) -> bool {
-        matches!(self, Layer::Cont | Layer::Via1 | Layer::Via2)
+        matches!(self, Layer::Cont | Layer::Via1 | Layer::Via2 | Layer::Via3)
     }
 }
 
-pub const TEXT_METAL2: (i16, i16) = (10, 25);
-pub const PIN_METAL2: (i16, i16) = (10, 2);
+pub const TEXT_METAL4: (i16, i16) = (50, 25);
+pub const PIN_METAL4: (i16, i16) = (50, 2);
 
 // activ and gate (Act.a, Act.b, Gat.a3, Gat.a, Gat.b, Gat.c, Gat.d)
 pub const ACTIV_WIDTH: i32 = 150;
@@ -112,7 +117,7 @@ pub const UNIT_GAP: i32 = 600;
 pub const STRIP_WIDTH: i32 = 230;
 pub const STUB_WIDTH: i32 = 230;
 pub const TRACK_WIDTH: i32 = 260;
-pub const TRACK_PITCH: i32 = 600;
+pub const TRACK_PITCH: i32 = 700;
 pub const SPINE_WIDTH: i32 = 300;
 pub const SPINE_PITCH: i32 = 800;
 pub const CHANNEL_GAP: i32 = 800;

@@ -8,7 +8,7 @@ use lef21::{
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use super::rules::{Layer, PIN_METAL2, TEXT_METAL2};
+use super::rules::{Layer, PIN_METAL4, TEXT_METAL4};
 use super::Layout;
 use crate::Error;
 
@@ -30,11 +30,11 @@ pub fn gds(layout: &Layout) -> GdsLibrary {
     // label every port on its pin
     for label in &layout.drawing.labels {
         let pin = label.pin;
-        cell.elems.push(boundary(PIN_METAL2, pin.x0, pin.y0, pin.x1, pin.y1));
+        cell.elems.push(boundary(PIN_METAL4, pin.x0, pin.y0, pin.x1, pin.y1));
         cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: label.text.clone(),
-            layer: TEXT_METAL2.0,
-            texttype: TEXT_METAL2.1,
+            layer: TEXT_METAL4.0,
+            texttype: TEXT_METAL4.1,
             xy: GdsPoint::new(label.x, label.y),
             ..Default::default()
         }));
@@ -83,7 +83,7 @@ pub fn lef(layout: &Layout) -> LefLibrary {
             ports: vec![LefPort {
                 class: None,
                 layers: vec![LefLayerGeometries {
-                    layer_name: "Metal2".into(),
+                    layer_name: "Metal4".into(),
                     geometries: vec![lef_rect(pin.x0, pin.y0, pin.x1, pin.y1)],
                     ..Default::default()
                 }],
@@ -93,7 +93,7 @@ pub fn lef(layout: &Layout) -> LefLibrary {
     }
 
     // cover all other metal as obstruction
-    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4] {
         let name = layer.lef_name().expect("a routing layer has a LEF name");
         let geometries: Vec<LefGeometry> = layout
             .drawing

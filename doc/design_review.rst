@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+The comparator plan was reviewed before any design work, and a second review of the plan filed three more cases. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 26 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The servo held out at the common mode
+     - blocker
+     - An inductor from out to inn forces out to equal vcm at DC, so out moves 0.6 V between the two CMRR points and the bench reads 1/A plus or minus 1/CMRR. An ideal amplifier of 63 dB gain with no common-mode gain read 63 dB of CMRR, and Example 7-7 read about 13 dB instead of 37.56 dB.
+     - A bench-only error amplifier drives inn through the inductor and holds out at vdd/2 at every point. A servo deck prints its figure only when out is within 1 mV of vdd/2.
+     - The servo bench tests on an ideal amplifier of known gain and CMRR, and the Example 7-7 deck within 1%. Neither exists yet (the benches and the theory work come later), so neither has run.
+   * - 2
+     - The current budget could not meet the delay row
+     - blocker
+     - At ff, 3.6 V, 125 C, vcm 0.9 V and 150 nA of ibias, the first-stage output must climb about 2.5 V driven by about 0.1 ISS. With 1 uA in all the best split gave 14.6 us.
+     - The current budget is raised to a few uA against the 10 uA limit, and both stages are modelled for the delay. The hand-sized design spends more on the tail and the sink (see the hand sizing note).
+     - The hand sizing run gives the delay of the schematic at each CI corner (see the hand sizing note). The prediction table and the bias fault come with the sizer and the benches and have not run yet.
+   * - 3
+     - The plain-tail fault is caught thinly or missed
+     - serious
+     - A 0.45 um tail at 200 nA still has 5 to 10 Mohm, and the mirror cancels a common tail change in weak inversion, so the worst of 30 samples lands between 58 and 62 dB.
+     - The fault shortens the whole tail mirror unit and removes the cascode. The load is long and strongly inverted, so the load's current mismatch makes the tail impedance show in CMRR. The CMRR bench prints both the range figure and the worst 50 mV step.
+     - The hand-sized load runs at a gm/ID near 3 (see the hand sizing note). The fault entry ``tail_cascode_removed`` and its early run in ``doc/fault_runs.md`` come with the CMRR bench and have not run yet.
+   * - 4
+     - The cascoded tail had no headroom at the planned pair size
+     - serious
+     - At ss, -40 C and vcm 0.9 V the common source sits at 0.21 to 0.27 V, which leaves 0 to 14 mV for the two tail devices above their saturation voltages.
+     - The pair runs in weak inversion at a large W/L, and the cascode gate comes from its own bias branch. The margin of each tail device is checked at every corner and both ends of the common-mode range (see case 2 of the second review).
+     - The hand sizing run reports the margins of MT and MTC separately at each CI corner and at the crossings. The sizer's rejection test comes with the sizer and has not run yet.
+   * - 5
+     - Views needed sign-off output before sign-off ran
+     - serious
+     - The Verilog delay, the datasheet and the prediction table read ``report.json``, which a clean checkout lacks, and every fault rebuilds the views in a copy.
+     - ``make views`` writes only what comes from the design value (netlist, GDS and LEF). Reports are written by a later ``make report``.
+     - ``.ci/run`` rebuilds the views in a clean clone before the tests and the sign-off, and compares the committed netlist and design value with the rebuilt ones. No fault exists yet, so no copy has been built.
+   * - 6
+     - The monitor as a sign-off configuration could never be released
+     - serious
+     - With no layout, every binding row of the monitor fails, and a release admits no pending row.
+     - In this release the monitor is judged by ``signoff sim signoff/monitor.toml BENCHES --schematic`` and stays out of ``signoff run``.
+     - The monitor is not built yet, so this step has not run.
+   * - 7
+     - CI time and fault copies on a 2-core machine
+     - serious
+     - About 570 ngspice runs and five copies of the project. A views target that re-ran the fitting would add about 24 core-minutes.
+     - Views never depend on the fitting, and CI prints the core count and each stage's time.
+     - ``.ci/run`` prints the core count and each stage's time on every run. Fitting and faults do not exist yet.
+   * - 8
+     - The offset budget used a per-device mismatch coefficient
+     - minor
+     - The kit's 7 mV um and 4.5 mV um are per device, so a pair's difference is 9.9 and 6.4 mV um. Sizing with 7 gives a real 3 sigma of 4.7 mV instead of 3.5 mV.
+     - The sizer uses the pair-difference coefficient fitted from device-pair Monte Carlo runs and adds the systematic term.
+     - The hand sizing uses sqrt(2) times the kit's per-device figure. The fitting test against a second simulation comes with the device fitting and has not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 30 20
+
+   * - #
+     - Case
+     - What held
+     - Rule now
+     - Status
+   * - 9.1
+     - The crossing study ran only the shortest bench
+     - The supply bench reads a few uA at any crossing, whatever the delay, CMRR and offset do. At sf, 3.6 V and 125 C the fast PMOS keeps VSG5 small while the slow NMOS pair lowers the common source, so the first stage swings further than at ff.
+     - The crossing study runs the gain, CMRR, offset and delay benches at every crossing (sf and fs at 2.7 V and 3.6 V, at -40 C and 125 C), at the rows' vcm and ibias values.
+     - The crossing study is not built yet. The case stands in ``signoff/pending`` as ``jolly-pair:crossings:benches``. The hand sizing run gives the schematic delay at the sf and fs crossings.
+   * - 9.2
+     - The tail window is a sum and can hide one tail device in triode
+     - The two drain-source voltages add up to the common-source voltage, so their sum says nothing of the split between MT and MTC.
+     - MT and MTC must each stay at least 25 mV above saturation at every corner and crossing, and their sum at least 50 mV.
+     - The hand sizing note reports both margins apart. The sizer is not built yet, so the case stands in ``signoff/pending`` as ``jolly-pair:sizer:tail_margin_each``.
+   * - 9.3
+     - The fast-ramp row can pass while ok never falls
+     - With about 0.6 to 1 uA into 1 pF, ok falls at under 1 V/us, slower than a 1 V/us supply, so ok follows vdd down. A bench that counts crossings of a fixed 1.65 V still sees two changes.
+     - Before its limits are locked, the fast ramp is defined as 0 V to 3.6 V, a hold, a fall to 2.7 V and a hold. ok is counted against the instantaneous vdd/2 and must be low within 5 us of vdd passing the falling threshold.
+     - The monitor is not built yet. The case stands in ``signoff/pending`` as ``jolly-pair:monitor:fast_ramp_collapse``.
