@@ -3,6 +3,7 @@
 pub mod comparator;
 pub mod layout;
 pub mod spice;
+pub mod theory;
 
 use std::fmt;
 use std::path::Path;

@@ -1,4 +1,6 @@
-// Netlist writer
+// Netlist writer and ngspice runner
+
+pub mod runner;
 
 use crate::comparator::Comparator;
 

@@ -1,0 +1,12 @@
+deck that prints a garbled figure for the runner test
+
+* divider
+v1 top 0 dc 1
+r1 top half 1k
+r2 half 0 1k
+
+.control
+op
+echo "half = 0.5V"
+.endc
+.end

@@ -1,0 +1,11 @@
+deck that prints no figure for the runner test
+
+* divider
+v1 top 0 dc 1
+r1 top half 1k
+r2 half 0 1k
+
+.control
+op
+.endc
+.end
