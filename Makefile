@@ -4,7 +4,7 @@ CARGO ?= cargo
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: design views signoff test lock clean
+.PHONY: design views fit signoff test lock clean
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -17,6 +17,10 @@ design: $(TOOL)
 views: $(TOOL)
 	$(TOOL) views --design design/comparator.toml --netlist cells/comparator.spice \
 		--gds build/gds/comparator.gds --lef build/lef/comparator.lef
+
+# Fitting writes build/fit and the committed summaries in fit/; views never read them.
+fit: $(TOOL)
+	$(TOOL) fit --tables build/fit --summary fit/summary.csv --mismatch fit/mismatch.csv --runs build/fit/runs
 
 signoff: views
 	signoff run signoff/comparator.toml

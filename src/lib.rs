@@ -1,6 +1,7 @@
 // jolly-pair library
 
 pub mod comparator;
+pub mod devices;
 pub mod layout;
 pub mod spice;
 pub mod theory;

@@ -3,10 +3,13 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::time::Instant;
 
 use clap::{Parser, Subcommand};
 use jolly_pair::comparator::Comparator;
+use jolly_pair::devices;
 use jolly_pair::layout::{self, writers};
+use jolly_pair::spice::runner::Runner;
 use jolly_pair::{spice, Error};
 
 #[derive(Parser)]
@@ -22,6 +25,17 @@ enum Command {
     Design {
         #[arg(long, default_value = "design/comparator.toml")]
         out: PathBuf,
+    },
+    /// Sweep and fit the hv devices over corners and temperature, and fit their mismatch
+    Fit {
+        #[arg(long, default_value = "build/fit")]
+        tables: PathBuf,
+        #[arg(long, default_value = "fit/summary.csv")]
+        summary: PathBuf,
+        #[arg(long, default_value = "fit/mismatch.csv")]
+        mismatch: PathBuf,
+        #[arg(long, default_value = "build/fit/runs")]
+        runs: PathBuf,
     },
     /// Write the netlist, GDS and LEF from a design value
     Views {
@@ -80,6 +94,15 @@ fn run(cli: Cli) -> Result<(), Error> {
             Ok(())
         }
         Command::Views { design, netlist, gds, lef } => views(&design, &netlist, &gds, &lef),
+        Command::Fit { tables, summary, mismatch, runs } => {
+            let started = Instant::now();
+            let runner = Runner::new(&runs)?;
+            println!("fitting on {} workers, runs in {}", runner.workers, runs.display());
+            devices::fit(&runner, &tables, &summary)?;
+            devices::mismatch::fit(&runner, &mismatch)?;
+            println!("fit took {:.1} s", started.elapsed().as_secs_f64());
+            Ok(())
+        }
     }
 }
 

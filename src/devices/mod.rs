@@ -1,0 +1,131 @@
+// Device fitting
+
+pub mod mismatch;
+pub mod square_law;
+pub mod sweep;
+pub mod table;
+
+use std::fs;
+use std::path::Path;
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::time::{Duration, Instant};
+
+use crate::spice::runner::{Deck, Outcome, Runner};
+use crate::Error;
+
+pub use square_law::{read_summary, SummaryRow};
+pub use sweep::SweepPlan;
+pub use table::{Point, Table};
+
+pub fn fit(runner: &Runner, tables: &Path, summary: &Path) -> Result<(), Error> {
+    fit_with(runner, &SweepPlan::default(), tables, summary).map(|_| ())
+}
+
+/// Sweep, write one gm/ID table a device, corner and temperature, and fit the summary.
+pub fn fit_with(runner: &Runner, plan: &SweepPlan, tables: &Path, summary: &Path) -> Result<Vec<SummaryRow>, Error> {
+    plan.check()?;
+    fs::create_dir_all(tables).map_err(|error| Error::file(tables, error))?;
+    let cases = plan.cases();
+    let decks: Vec<Deck> = cases.iter().map(|case| plan.deck(case)).collect();
+    println!(
+        "fit: {} sweep runs ({} devices, {} corners, {} temperatures) of {} points each, \
+         {} lengths at W = {} um, on {} workers",
+        decks.len(),
+        plan.devices.len(),
+        plan.corners.len(),
+        plan.temps_c.len(),
+        plan.points_per_run(),
+        plan.lengths_um.len(),
+        plan.width_um,
+        runner.workers
+    );
+
+    // run every sweep in one batch
+    let started = Instant::now();
+    let outcomes = run_with_progress(runner, &decks)?;
+    let failures: Vec<String> =
+        outcomes.iter().filter_map(|outcome| outcome.as_ref().err().map(|error| error.0.clone())).collect();
+    if !failures.is_empty() {
+        let list = failures.join("\n  ");
+        return Err(Error(format!("{} of {} sweep runs failed:\n  {list}", failures.len(), decks.len())));
+    }
+    println!("fit: {} sweep runs done in {:.1} s", decks.len(), started.elapsed().as_secs_f64());
+
+    // convert the sweeps to tables and fit them, in parallel
+    let next = AtomicUsize::new(0);
+    let written = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<Result<Vec<SummaryRow>, Error>>>> =
+        Mutex::new((0..cases.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..runner.workers.min(cases.len()).max(1) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                if index >= cases.len() {
+                    break;
+                }
+                let outcome = outcomes[index].as_ref().expect("failures were refused above");
+                let result = tabulate(plan, &cases[index], outcome, tables);
+                if let Ok(rows) = &result {
+                    let count = written.fetch_add(1, Ordering::SeqCst) + 1;
+                    println!(
+                        "fit: table {count} of {} written, {} ({} lengths fitted)",
+                        cases.len(),
+                        cases[index].table_path(tables).display(),
+                        rows.len()
+                    );
+                }
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    let mut rows = Vec::new();
+    for result in results.into_inner().unwrap() {
+        rows.extend(result.expect("every case was converted")?);
+    }
+
+    // write the summary
+    square_law::write_summary(summary, &rows, tables)?;
+    println!("fit: wrote {} ({} rows)", summary.display(), rows.len());
+    Ok(rows)
+}
+
+fn tabulate(plan: &SweepPlan, case: &sweep::Case, outcome: &Outcome, tables: &Path) -> Result<Vec<SummaryRow>, Error> {
+    let sweep = outcome.folder.join(sweep::SWEEP_FILE);
+    let path = case.table_path(tables);
+    let table = plan.read_sweep(case, &sweep, &path)?;
+    table.write(&path, &outcome.folder.join("deck.sp").display().to_string())?;
+    let rows = square_law::fit_table(&table)?;
+
+    // Remove the raw sweep once its table is written, because it is several megabytes and holds nothing more.
+    fs::remove_file(&sweep).map_err(|error| Error::file(&sweep, error))?;
+    Ok(rows)
+}
+
+// Runs finish in any order, so a watcher counts the run folders that hold an output log.
+fn run_with_progress(runner: &Runner, decks: &[Deck]) -> Result<Vec<Result<Outcome, Error>>, Error> {
+    for deck in decks {
+        let folder = runner.root.join(&deck.name);
+        if folder.exists() {
+            fs::remove_dir_all(&folder).map_err(|error| Error::file(&folder, error))?;
+        }
+    }
+    let finished = AtomicBool::new(false);
+    let outcomes = std::thread::scope(|scope| {
+        scope.spawn(|| {
+            let mut shown = 0;
+            while !finished.load(Ordering::SeqCst) {
+                let done = decks.iter().filter(|deck| runner.root.join(&deck.name).join("output.log").is_file()).count();
+                if done != shown && done < decks.len() {
+                    println!("fit: {done} of {} sweep runs done", decks.len());
+                    shown = done;
+                }
+                std::thread::sleep(Duration::from_millis(250));
+            }
+        });
+        let outcomes = runner.run_all(decks);
+        finished.store(true, Ordering::SeqCst);
+        outcomes
+    });
+    Ok(outcomes)
+}

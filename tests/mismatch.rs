@@ -1,0 +1,286 @@
+// Device-pair mismatch fit
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+
+use jolly_pair::devices::mismatch::{
+    farthest_area, fit_plan, largest_offset, pair_deck, read_pairs, standard_deviation, through_origin, AreaSpread,
+    Device, DeviceFit, Geometry, MismatchFit, MismatchTable, PairSample, Plan, Transistor,
+};
+use jolly_pair::spice::runner::{Deck, Runner};
+
+// per-device threshold figures of the kit, mV um
+const KIT_A_VT: [(Device, f64); 2] = [(Device::HvNmos, 7.0), (Device::HvPmos, 4.5)];
+
+// n UT in weak inversion at 27 C, with n about 1.4
+const WEAK_SLOPE_VOLTS: f64 = 0.036;
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("mismatch").join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// Cap the workers at three to leave cores for the tests that run beside this one.
+fn runner(name: &str) -> Runner {
+    let mut runner = Runner::new(&scratch(name)).expect("the kit's start-up file is installed");
+    runner.workers = runner.workers.min(3);
+    runner
+}
+
+fn small() -> Geometry {
+    Geometry { w_um: 2.0, l_um: 2.0 }
+}
+
+// run the reduced fit once
+fn reduced_fit() -> &'static (Vec<DeviceFit>, PathBuf) {
+    static FIT: OnceLock<(Vec<DeviceFit>, PathBuf)> = OnceLock::new();
+    FIT.get_or_init(|| {
+        let runner = runner("reduced");
+        let plan = Plan { decks_per_area: 3, ..Plan::standard() };
+        let out = scratch("reduced_table").join("mismatch.csv");
+        println!("reduced fit: {} pairs an area", plan.samples_per_area());
+        let fits = fit_plan(&runner, &plan, &out).expect("the reduced fit runs");
+        (fits, out)
+    })
+}
+
+fn assert_names(error: &jolly_pair::Error, path: &Path) {
+    println!("refused: {error}");
+    assert!(error.0.contains(&path.display().to_string()), "the error must name {}", path.display());
+}
+
+// 30 pairs an area give each sigma to about 13 % (one standard error). The fit through the origin
+// leans on the smallest area, so the coefficient carries about 11 %. A bound of 20 % is about two
+// standard errors and still rejects the per-device figure (29 % low) and twice it (41 % high).
+#[test]
+fn pair_threshold_coefficient_is_root_two_times_the_kit_figure() {
+    let (fits, out) = reduced_fit();
+    for (device, kit) in KIT_A_VT {
+        let fit = fits.iter().find(|fit| fit.fit.device == device).unwrap();
+        let expected = 2f64.sqrt() * kit;
+        let ratio = fit.fit.a_vt_pair_mv_um / expected;
+        println!(
+            "{}: A_VT,pair {:.3} mV um against {:.3} mV um ({:+.1} %), A_beta,pair {:.4} % um",
+            device.name(),
+            fit.fit.a_vt_pair_mv_um,
+            expected,
+            100.0 * (ratio - 1.0),
+            fit.fit.a_beta_pair_pct_um
+        );
+        assert!((ratio - 1.0).abs() < 0.20, "{} is {:.1} % away", device.name(), 100.0 * (ratio - 1.0));
+        assert_eq!(fit.fit.samples, 30);
+        assert_eq!(fit.fit.areas, 3);
+    }
+
+    // read the written table back
+    let table = MismatchTable::read(out).unwrap();
+    for device in Device::ALL {
+        let written = table.get(device).unwrap();
+        let fitted = fits.iter().find(|fit| fit.fit.device == device).unwrap().fit;
+        assert!((written.a_vt_pair_mv_um - fitted.a_vt_pair_mv_um).abs() < 1e-3);
+        assert!((written.a_beta_pair_pct_um - fitted.a_beta_pair_pct_um).abs() < 1e-4);
+    }
+}
+
+// The weak-inversion VGS moves by nUT dbeta/beta with the current factor, which the square-law
+// threshold leaves out, so that term is added back. What remains must be within 5 % of dVT (the
+// square law's own error on a pure shift) plus 0.05 mV.
+#[test]
+fn weak_inversion_gate_voltage_agrees_at_one_sample() {
+    let (fits, _) = reduced_fit();
+    for fit in fits {
+        let spread = &fit.spreads[0];
+        let sample = largest_offset(&spread.samples).unwrap();
+        let corrected = sample.delta_vgs_weak() + WEAK_SLOPE_VOLTS * sample.delta_beta();
+        let tolerance = 0.05 * sample.delta_vt().abs() + 0.05e-3;
+        println!(
+            "{} {} seed {} pair {}: dVT {:.4} mV, weak dVGS {:.4} mV, dbeta/beta {:.3} %, corrected {:.4} mV",
+            fit.fit.device.name(),
+            spread.geometry.label(),
+            sample.seed,
+            sample.pair,
+            1e3 * sample.delta_vt(),
+            1e3 * sample.delta_vgs_weak(),
+            1e2 * sample.delta_beta(),
+            1e3 * corrected
+        );
+        assert!(sample.delta_vt().abs() > 3e-3, "the check needs a large offset");
+        assert!((corrected - sample.delta_vt()).abs() < tolerance);
+    }
+}
+
+#[test]
+fn same_seed_repeats_and_instances_differ() {
+    let first = runner("repeat_first");
+    let second = runner("repeat_second");
+    for device in Device::ALL {
+        let deck = pair_deck(device, small(), 7, 2);
+        let one = first.run(&deck).unwrap();
+        let again = second.run(&deck).unwrap();
+        let other = first.run(&pair_deck(device, small(), 8, 2)).unwrap();
+        println!("{}: seed 7 twice and seed 8 ran", device.name());
+        assert_eq!(one.values, again.values, "the same seed must repeat exactly");
+        assert_ne!(one.values, other.values, "another seed must draw again");
+
+        // compare the instances of one run
+        let pairs = read_pairs(&one, device, 7, 2).unwrap();
+        for pair in &pairs {
+            println!("  pair {}: dVT {:.4} mV, dbeta/beta {:.4} %", pair.pair, 1e3 * pair.delta_vt(), 1e2 * pair.delta_beta());
+            assert_ne!(pair.a, pair.b);
+            assert!(pair.delta_vt().abs() > 1e-6);
+        }
+        assert_ne!(pairs[0].a, pairs[1].a);
+    }
+}
+
+// Move one gate by 5 mV on the typical models (no mismatch), so the true threshold difference is known.
+fn shifted(device: Device, geometry: Geometry) -> Deck {
+    let deck = pair_deck(device, geometry, 1, 1);
+    let offset = match device {
+        Device::HvNmos => -0.005,
+        Device::HvPmos => 0.005,
+    };
+    let text = deck
+        .text
+        .replace("mos_tt_mismatch", "mos_tt")
+        .replace("* device pairs\n", &format!("* device pairs\nvshift gshift g dc {offset}\n"))
+        .replace("xb1 db1 g ", "xb1 db1 gshift ");
+    Deck { name: format!("shift_{}", deck.name), text, ..deck }
+}
+
+#[test]
+fn pure_gate_shift_reads_back_as_threshold() {
+    let runner = runner("shift");
+    for device in Device::ALL {
+        for side in [2.0, 5.0, 10.0] {
+            let geometry = Geometry { w_um: side, l_um: side };
+            let outcome = runner.run(&shifted(device, geometry)).unwrap();
+            let sample = read_pairs(&outcome, device, 1, 1).unwrap()[0];
+            let gain = -sample.delta_vt() / 0.005;
+            println!(
+                "{} {}: 5 mV shift reads dVT {:.4} mV (gain {gain:.3}), dbeta/beta {:.4} %, weak dVGS {:.4} mV",
+                device.name(),
+                geometry.label(),
+                1e3 * sample.delta_vt(),
+                1e2 * sample.delta_beta(),
+                1e3 * sample.delta_vgs_weak()
+            );
+            assert!((gain - 1.0).abs() < 0.05);
+            assert!(sample.delta_beta().abs() < 1e-3);
+            assert!((sample.delta_vgs_weak() + 0.005).abs() < 2e-5);
+        }
+    }
+}
+
+#[test]
+fn missing_or_garbled_table_is_refused() {
+    let missing = scratch("missing").join("mismatch.csv");
+    assert_names(&MismatchTable::read(&missing).unwrap_err(), &missing);
+
+    let garbled = Path::new("tests/cases/mismatch_garbled.csv");
+    assert_names(&MismatchTable::read(garbled).unwrap_err(), garbled);
+
+    // write each broken form
+    let notice = "# Generated by `jolly-pair fit` (src/devices/mismatch.rs)\n";
+    let header = "device,a_vt_pair_mv_um,a_beta_pair_pct_um,samples,areas\n";
+    let good = "sg13_hv_nmos,10.4,0.90,200,3\n";
+    let cases = [
+        ("no_notice", format!("{header}{good}")),
+        ("wrong_header", format!("{notice}device,a_vt,a_beta,samples,areas\n{good}")),
+        ("no_rows", format!("{notice}{header}")),
+        ("short_row", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,200\n")),
+        ("unit_in_field", format!("{notice}{header}sg13_hv_nmos,10.4 mV,0.90,200,3\n")),
+        ("negative", format!("{notice}{header}sg13_hv_nmos,-10.4,0.90,200,3\n")),
+        ("not_finite", format!("{notice}{header}sg13_hv_nmos,nan,0.90,200,3\n")),
+        ("zero_samples", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,0,3\n")),
+        ("unknown_device", format!("{notice}{header}sg13_lv_nmos,10.4,0.90,200,3\n")),
+        ("twice", format!("{notice}{header}{good}{good}")),
+    ];
+    let folder = scratch("garbled");
+    for (name, text) in cases {
+        let path = folder.join(format!("{name}.csv"));
+        fs::write(&path, text).unwrap();
+        assert_names(&MismatchTable::read(&path).unwrap_err(), &path);
+    }
+
+    // ask for a device the table lacks
+    let path = folder.join("nmos_only.csv");
+    fs::write(&path, format!("{notice}{header}{good}")).unwrap();
+    let table = MismatchTable::read(&path).unwrap();
+    assert_eq!(table.get(Device::HvNmos).unwrap().samples, 200);
+    assert_names(&table.get(Device::HvPmos).unwrap_err(), &path);
+}
+
+fn spread(side: f64, sigma_vt_mv: f64) -> AreaSpread {
+    AreaSpread { geometry: Geometry { w_um: side, l_um: side }, samples: Vec::new(), sigma_vt_mv, sigma_beta_pct: 0.1 }
+}
+
+fn sample(pair: usize, delta_vt: f64) -> PairSample {
+    let device = |vt: f64| Transistor { vt, beta: 1e-4, vgs_weak: vt };
+    PairSample { seed: 1, pair, a: device(0.6 + delta_vt), b: device(0.6) }
+}
+
+#[test]
+fn picks_do_not_depend_on_order() {
+    // A_VT of 10.0, 9.5 and 10.8 mV um against a fit of 10.0, so 10/10 lies farthest
+    let mut spreads = vec![spread(2.0, 5.0), spread(5.0, 1.9), spread(10.0, 1.08)];
+    for order in ["forward", "reversed"] {
+        let farthest = farthest_area(&spreads, 10.0).unwrap();
+        println!("{order}: farthest area {}", farthest.geometry.label());
+        assert_eq!(farthest.geometry.w_um, 10.0);
+        spreads.reverse();
+    }
+
+    // the same with the farthest below the fit
+    let mut spreads = vec![spread(2.0, 4.6), spread(5.0, 2.04), spread(10.0, 1.0)];
+    for order in ["forward", "reversed"] {
+        let farthest = farthest_area(&spreads, 10.0).unwrap();
+        println!("{order}: farthest area {}", farthest.geometry.label());
+        assert_eq!(farthest.geometry.w_um, 2.0);
+        spreads.reverse();
+    }
+
+    // largest offset of either sign
+    let mut samples = vec![sample(1, 3e-3), sample(2, -5e-3), sample(3, 4e-3)];
+    for order in ["forward", "reversed"] {
+        let largest = largest_offset(&samples).unwrap();
+        println!("{order}: largest offset in pair {}", largest.pair);
+        assert_eq!(largest.pair, 2);
+        samples.reverse();
+    }
+    assert!(farthest_area(&[], 10.0).is_none());
+    assert!(largest_offset(&[]).is_none());
+}
+
+#[test]
+fn fit_through_the_origin_and_spread() {
+    let points: Vec<(f64, f64)> = [2.0f64, 5.0, 10.0].iter().map(|side| (1.0 / side, 9.9 / side)).collect();
+    assert!((through_origin(&points) - 9.9).abs() < 1e-12);
+    assert!((standard_deviation(&[1.0, 2.0, 3.0, 4.0]) - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
+
+    // fit three areas that follow the area law exactly
+    let spreads = vec![spread(2.0, 4.95), spread(5.0, 1.98), spread(10.0, 0.99)];
+    let fit = MismatchFit::from_spreads(Device::HvNmos, &spreads);
+    println!("exact areas fit to {:.4} mV um", fit.a_vt_pair_mv_um);
+    assert!((fit.a_vt_pair_mv_um - 9.9).abs() < 1e-9);
+    assert!((fit.sigma_vt_mv(Geometry { w_um: 40.0, l_um: 0.85 }) - 9.9 / 34f64.sqrt()).abs() < 1e-9);
+}
+
+#[test]
+fn every_deck_has_its_own_seed() {
+    let plan = Plan::standard();
+    let mut seeds = Vec::new();
+    for device in 0..plan.devices.len() {
+        for geometry in 0..plan.geometries.len() {
+            seeds.extend((0..plan.decks_per_area).map(|deck| plan.seed(device, geometry, deck)));
+        }
+    }
+    let count = seeds.len();
+    seeds.sort_unstable();
+    seeds.dedup();
+    println!("{count} decks, {} seeds", seeds.len());
+    assert_eq!(seeds.len(), count);
+}
