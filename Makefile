@@ -4,7 +4,7 @@ CARGO ?= cargo
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: design views fit signoff test lock clean
+.PHONY: design views fit signoff mc500 test lock clean
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -24,6 +24,13 @@ fit: $(TOOL)
 
 signoff: views
 	signoff run signoff/comparator.toml
+
+# The long Monte Carlo runs outside CI; its report names the run.
+mc500: views
+	mkdir -p build/mc500
+	signoff sim signoff/comparator.toml offset cmrr --samples 500 --out build/mc500 > build/mc500.log
+	mv build/mc500.log build/mc500/mc500.log
+	scripts/mc500_report.sh build/mc500 doc/mc500.md
 
 test: $(TOOL)
 	$(CARGO) test --locked

@@ -21,19 +21,19 @@ First review
      - blocker
      - An inductor from out to inn forces out to equal vcm at DC, so out moves 0.6 V between the two CMRR points and the bench reads 1/A plus or minus 1/CMRR. An ideal amplifier of 63 dB gain with no common-mode gain read 63 dB of CMRR, and Example 7-7 read about 13 dB instead of 37.56 dB.
      - A bench-only error amplifier drives inn through the inductor and holds out at vdd/2 at every point. A servo deck prints its figure only when out is within 1 mV of vdd/2.
-     - The servo bench tests on an ideal amplifier of known gain and CMRR, and the Example 7-7 deck within 1%. Neither exists yet (the benches and the theory work come later), so neither has run.
+     - ``tests/benches.rs``, run by ``make test`` in CI: on an ideal amplifier of 63 dB and 80 dB the CMRR bench reads 60, 70 and 80 dB within 0.5 dB and the offset bench reads the built-in offset within 10 uV, and Example 7-7 through the gain and CMRR benches agrees with the theory within 1%. A servo that cannot settle prints no figure.
    * - 2
      - The current budget could not meet the delay row
      - blocker
      - At ff, 3.6 V, 125 C, vcm 0.9 V and 150 nA of ibias, the first-stage output must climb about 2.5 V driven by about 0.1 ISS. With 1 uA in all the best split gave 14.6 us.
      - The current budget is raised to a few uA against the 10 uA limit, and both stages are modelled for the delay. The hand-sized design spends more on the tail and the sink (see the hand sizing note).
-     - The hand sizing run gives the delay of the schematic at each CI corner (see the hand sizing note). The prediction table and the bias fault come with the sizer and the benches and have not run yet.
+     - The delay row is measured on the extracted netlist at every corner by ``signoff run``, and the fault ``second_stage_bias_halved`` must fail it (see the closing figures of the sign-off run). The prediction table comes with the sizer and has not run yet.
    * - 3
      - The plain-tail fault is caught thinly or missed
      - serious
      - A 0.45 um tail at 200 nA still has 5 to 10 Mohm, and the mirror cancels a common tail change in weak inversion, so the worst of 30 samples lands between 58 and 62 dB.
      - The fault shortens the whole tail mirror unit and removes the cascode. The load is long and strongly inverted, so the load's current mismatch makes the tail impedance show in CMRR. The CMRR bench prints both the range figure and the worst 50 mV step.
-     - The hand-sized load runs at a gm/ID near 3 (see the hand sizing note). The fault entry ``tail_cascode_removed`` and its early run in ``doc/fault_runs.md`` come with the CMRR bench and have not run yet.
+     - The fault entry ``tail_cascode_removed``, run by ``signoff run`` in CI, and its early run in ``doc/fault_runs.md`` (worst sample 56.8 dB, 147 of 180 samples under 60 dB). The sizer's prediction of the faulted CMRR comes with the sizer and has not run yet.
    * - 4
      - The cascoded tail had no headroom at the planned pair size
      - serious
@@ -45,7 +45,7 @@ First review
      - serious
      - The Verilog delay, the datasheet and the prediction table read ``report.json``, which a clean checkout lacks, and every fault rebuilds the views in a copy.
      - ``make views`` writes only what comes from the design value (netlist, GDS and LEF). Reports are written by a later ``make report``.
-     - ``.ci/run`` rebuilds the views in a clean clone before the tests and the sign-off, and compares the committed netlist and design value with the rebuilt ones. No fault exists yet, so no copy has been built.
+     - ``.ci/run`` rebuilds the views in a clean clone before the tests and the sign-off, and compares the committed netlist and design value with the rebuilt ones. Each of the three faults builds ``make views`` in its own copy during ``signoff run``.
    * - 6
      - The monitor as a sign-off configuration could never be released
      - serious
@@ -57,13 +57,13 @@ First review
      - serious
      - About 570 ngspice runs and five copies of the project. A views target that re-ran the fitting would add about 24 core-minutes.
      - Views never depend on the fitting, and CI prints the core count and each stage's time.
-     - ``.ci/run`` prints the core count and each stage's time on every run. Fitting and faults do not exist yet.
+     - ``.ci/run`` prints the core count and each stage's time on every run, including ``make fit`` and the sign-off with its faults. It has not been run on a 2-core machine.
    * - 8
      - The offset budget used a per-device mismatch coefficient
      - minor
      - The kit's 7 mV um and 4.5 mV um are per device, so a pair's difference is 9.9 and 6.4 mV um. Sizing with 7 gives a real 3 sigma of 4.7 mV instead of 3.5 mV.
      - The sizer uses the pair-difference coefficient fitted from device-pair Monte Carlo runs and adds the systematic term.
-     - The hand sizing uses sqrt(2) times the kit's per-device figure. The fitting test against a second simulation comes with the device fitting and has not run yet.
+     - ``make fit`` fits the pair-difference coefficients from device-pair Monte Carlo runs (``fit/mismatch.csv``), and ``tests/mismatch.rs`` holds them near sqrt(2) times the kit's figure. The sizer that uses them is not built yet.
 
 Second review
 -------------

@@ -10,6 +10,8 @@ use crate::Error;
 
 pub const GRID_UM: f64 = 0.005;
 pub const MIN_LENGTH_UM: f64 = 0.45;
+pub const MIN_FINGER_UM: f64 = 0.3;
+pub const MAX_FINGER_UM: f64 = 10.0;
 pub const PORTS: [&str; 6] = ["vdd", "vss", "inp", "inn", "ibias", "out"];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -141,9 +143,9 @@ impl Comparator {
                 return Err(format!("unit {name}: ng must be at least 1"));
             }
             let finger = unit.w_um / unit.ng as f64;
-            if !on_grid(finger) || finger < 0.5 - 1e-9 || finger > 10.0 + 1e-9 {
+            if !on_grid(finger) || finger < MIN_FINGER_UM - 1e-9 || finger > MAX_FINGER_UM + 1e-9 {
                 return Err(format!(
-                    "unit {name}: finger width {finger} um must lie on the grid, from 0.5 um to 10 um"
+                    "unit {name}: finger width {finger} um must lie on the grid, from {MIN_FINGER_UM} um to {MAX_FINGER_UM} um"
                 ));
             }
         }

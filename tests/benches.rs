@@ -1,0 +1,149 @@
+// Bench decks on circuits of known figures
+
+use std::fs;
+use std::path::Path;
+
+use jolly_pair::spice::runner::{Deck, Outcome, Runner};
+use jolly_pair::Error;
+
+struct Ideal {
+    gain_db: f64,
+    cmrr_db: f64,
+    psrr_db: f64,
+    offset_mv: f64,
+}
+
+impl Default for Ideal {
+    fn default() -> Ideal {
+        Ideal { gain_db: 80.0, cmrr_db: 120.0, psrr_db: 120.0, offset_mv: 0.0 }
+    }
+}
+
+fn ratio(decibels: f64) -> f64 {
+    10f64.powf(decibels / 20.0)
+}
+
+fn ideal(amplifier: &Ideal, vcm: f64, vdd: f64) -> String {
+    fs::read_to_string("tests/cases/ideal_comparator.spice")
+        .unwrap()
+        .replace("GAIN", &format!("{:e}", ratio(amplifier.gain_db)))
+        .replace("CMRR", &format!("{:e}", ratio(amplifier.cmrr_db)))
+        .replace("PSRR", &format!("{:e}", ratio(amplifier.psrr_db)))
+        .replace("VOS", &format!("{:e}", amplifier.offset_mv * 1e-3))
+        .replace("VDDREF", &format!("{vdd}"))
+        .replace("VREF", &format!("{vcm}"))
+}
+
+// Put the parameters and the cell in front of a bench, as the sign-off run does.
+fn run_bench(bench: &str, name: &str, cell: &str, vdd: f64, vcm: f64, expect: &[&str]) -> Result<Outcome, Error> {
+    let text = fs::read_to_string(format!("benches/{bench}.sp")).unwrap();
+    let (title, body) = text.split_once('\n').unwrap();
+    let deck = format!("{title}\n.param vdd={vdd} vcm={vcm} ibias=200n cload=1p\n{cell}\n{body}");
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("benches");
+    let runner = Runner::new(&root).unwrap();
+    runner.run(&Deck::new(name, &deck, expect))
+}
+
+fn near(measured: f64, expected: f64, tolerance: f64) -> bool {
+    (measured - expected).abs() <= tolerance
+}
+
+#[test]
+fn gain_bench_reads_a_known_gain() {
+    for gain_db in [63.0, 80.0] {
+        let cell = ideal(&Ideal { gain_db, ..Ideal::default() }, 1.2, 3.3);
+        let outcome = run_bench("gain", &format!("gain_{gain_db}"), &cell, 3.3, 1.2, &["gain_db"]).unwrap();
+        let measured = outcome.value("gain_db").unwrap();
+        println!("gain {gain_db} dB reads {measured:.3} dB");
+        assert!(near(measured, gain_db, 0.1));
+    }
+}
+
+#[test]
+fn cmrr_bench_reads_cmrr_whatever_the_gain() {
+    for gain_db in [63.0, 80.0] {
+        for cmrr_db in [60.0, 70.0, 80.0] {
+            let cell = ideal(&Ideal { gain_db, cmrr_db, ..Ideal::default() }, 1.2, 3.3);
+            let name = format!("cmrr_{gain_db}_{cmrr_db}");
+            let outcome = run_bench("cmrr", &name, &cell, 3.3, 1.2, &["cmrr_db"]).unwrap();
+            let readings = &outcome.values["cmrr_db"];
+            println!("gain {gain_db} dB, CMRR {cmrr_db} dB reads {readings:?}");
+            assert_eq!(readings.len(), 2, "the range figure and the worst 50 mV step");
+            for reading in readings {
+                assert!(near(*reading, cmrr_db, 0.5));
+            }
+        }
+    }
+}
+
+#[test]
+fn offset_bench_reads_the_built_in_offset() {
+    for offset_mv in [1.234, -0.5] {
+        let cell = ideal(&Ideal { gain_db: 63.0, offset_mv, ..Ideal::default() }, 0.9, 2.7);
+        let outcome = run_bench("offset", &format!("offset_{offset_mv}"), &cell, 2.7, 0.9, &["offset_mv"]).unwrap();
+        let measured = outcome.value("offset_mv").unwrap();
+        println!("offset {offset_mv} mV reads {measured:.5} mV");
+        assert!(near(measured, offset_mv, 0.010), "within 10 uV, sign included");
+    }
+}
+
+#[test]
+fn psrr_bench_reads_a_known_rejection() {
+    for psrr_db in [60.0, 80.0] {
+        let cell = ideal(&Ideal { psrr_db, ..Ideal::default() }, 1.2, 3.3);
+        let outcome = run_bench("psrr", &format!("psrr_{psrr_db}"), &cell, 3.3, 1.2, &["psrr_db"]).unwrap();
+        let measured = outcome.value("psrr_db").unwrap();
+        println!("PSRR {psrr_db} dB reads {measured:.3} dB");
+        assert!(near(measured, psrr_db, 0.5));
+    }
+}
+
+#[test]
+fn unsettled_servo_prints_no_figure() {
+    // An output stuck at a fifth of the supply can never be held at vdd/2.
+    let stuck = ideal(&Ideal::default(), 1.2, 3.3).replace(
+        "bout out vss v = v(vdd) / 2 + gain * v(error)",
+        "bout out vss v = v(vdd) / 5 + 0 * v(error)",
+    );
+    assert!(stuck.contains("v(vdd) / 5"));
+    for bench in ["gain", "offset", "cmrr", "psrr"] {
+        let figure = format!("{bench}_{}", if bench == "offset" { "mv" } else { "db" });
+        let error = run_bench(bench, &format!("stuck_{bench}"), &stuck, 3.3, 1.2, &[&figure]).expect_err(bench);
+        println!("{bench}: {error}");
+    }
+}
+
+#[test]
+fn example_7_7_through_the_gain_and_cmrr_benches() {
+    let cell = fs::read_to_string("tests/cases/example_7_7_comparator.spice").unwrap();
+    let gain = run_bench("gain", "example_gain", &cell, 3.3, 1.2, &["gain_db"]).unwrap().value("gain_db").unwrap();
+    let gain = ratio(gain);
+    println!("Example 7-7 gain {gain:.4} V/V against 3.75 V/V");
+    assert!(near(gain, 3.75, 0.01 * 3.75));
+
+    let outcome = run_bench("cmrr", "example_cmrr", &cell, 3.3, 1.2, &["cmrr_db"]).unwrap();
+    for reading in &outcome.values["cmrr_db"] {
+        let cmrr = ratio(*reading);
+        println!("Example 7-7 CMRR {cmrr:.3} against 75.5");
+        assert!(near(cmrr, 75.5, 0.01 * 75.5));
+    }
+}
+
+#[test]
+fn delay_bench_times_both_edges() {
+    // 0.5 uA up and 0.25 uA down through half of 3.3 V on 1 pF
+    let (up, down) = (0.5e-6, 0.25e-6);
+    let cell = fs::read_to_string("tests/cases/slewing_comparator.spice")
+        .unwrap()
+        .replace("UP", &format!("{up:e}"))
+        .replace("DOWN", &format!("{down:e}"));
+    let outcome = run_bench("delay", "slewing", &cell, 3.3, 1.2, &["rise_us", "fall_us", "delay_us"]).unwrap();
+    let rise_hand = 1e-12 * 1.65 / up * 1e6;
+    let fall_hand = 1e-12 * 1.65 / down * 1e6;
+    let (rise, fall) = (outcome.value("rise_us").unwrap(), outcome.value("fall_us").unwrap());
+    println!("rise {rise:.4} us against {rise_hand:.4} us, fall {fall:.4} us against {fall_hand:.4} us");
+    assert!(near(rise, rise_hand, 0.02 * rise_hand));
+    assert!(near(fall, fall_hand, 0.02 * fall_hand));
+    assert!(!near(rise, fall_hand, 0.02 * fall_hand) && !near(fall, rise_hand, 0.02 * rise_hand), "swapped edges fail");
+    assert_eq!(outcome.values["delay_us"], vec![rise, fall], "the row sees both edges");
+}

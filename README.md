@@ -39,9 +39,11 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `cells/comparator.spice` | the netlist, written by `make views` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff` |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlist |
+| `tests/faults/` | the planted faults, each a patch of the design value that a fault run applies to a copy |
+| `fit/` | the fitted device summary and pair mismatch coefficients, written by `make fit` |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `sim/hand_sizing/` | the decks behind the hand-calculated first sizes |
-| `doc/` | the hand sizing note and the design review table |
+| `doc/` | the hand sizing note, the design review table, the fault runs and the Monte Carlo report |
 
 ## Make targets
 
@@ -49,8 +51,33 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 |---|---|
 | `design` | writes `design/comparator.toml` from the hand-calculated sizes in `src/comparator.rs` |
 | `views` | writes the netlist, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
+| `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/` |
 | `signoff` | `make views`, then the whole sign-off |
+| `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `test` | the Rust tests |
 | `lock` | `signoff lock`, which compares the locked files with their copies here |
+
+## Benches
+
+Every bench is a plain ngspice deck that `signoff` runs on the extracted netlist at each corner, with the row's conditions in `{vdd}`, `{vcm}`, `{ibias}` and `{cload}`.
+
+| Bench | Prints | Method |
+|---|---|---|
+| `supply` | `supply_ua` | current out of the vdd source, which also feeds ibias, with out high |
+| `gain` | `gain_db` | servo holds out at vdd/2, is then frozen, and an AC analysis at 1 Hz drives inp and inn in antiphase |
+| `cmrr` | `cmrr_db` twice | servo offset at every 50 mV from 0.9 V to 1.5 V; 0.6 V over the change across the range, and the worst 50 mV step |
+| `offset` | `offset_mv` | v(inp) - v(inn) at the servo's operating point, with its sign |
+| `delay` | `delay_us` twice, `rise_us`, `fall_us` | inp steps from 100 mV below inn to 10 mV above it and back with 1 ns edges; delay to out crossing vdd/2 |
+| `psrr` | `psrr_db` | servo offset at vdd and at vdd - 0.1 V |
+
+The servo is a bench-only error amplifier that drives inn through a large inductor. Its gain is swept up from 1e-2 to 1e4 in a DC sweep so that each point starts from a converged one, and a servo bench prints its figure only when out is within 1 mV of vdd/2.
+
+## Faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `tail_cascode_removed` | MTC removed, mirror unit at L = 0.45 um | `spec:cmrr` |
+| `load_pmos_narrow` | M4 20% narrower than M3 | `spec:offset` |
+| `second_stage_bias_halved` | M6 at half its units | `spec:delay` |
 
 Never edit `cells/comparator.spice`, `lef/comparator.lef` or `design/comparator.toml` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
