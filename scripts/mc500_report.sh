@@ -30,9 +30,10 @@ changed=$(git status --porcelain 2>/dev/null | grep -q . && echo ", with uncommi
     echo
     echo "The offset and CMRR benches ran with 500 mismatch samples at each CI corner on the extracted netlist."
     echo "The run is \`signoff sim signoff/comparator.toml offset cmrr --samples 500 --out $folder\` on commit $commit$changed."
+    echo "The design value of that commit says of itself: $(git show HEAD:design/comparator.toml 2>/dev/null | head -n 1 | sed 's/^# //')"
     echo "Every figure below is signoff's own, copied from its table. This run is not a sign-off."
     echo
-    grep -E '^\| (Row|---|Input offset|CMRR)' "$table"
+    grep -E '^\|( Row|---| Input offset| CMRR)' "$table"
     echo
     echo "Spread of each bench at each corner, as signoff printed it:"
     echo
