@@ -1,17 +1,26 @@
 # jolly-pair build targets
 
 CARGO ?= cargo
+PYTHON_EXE ?= python3
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: design views fit signoff mc500 test lock clean
+.PHONY: hand size views fit signoff report mc500 test lock clean
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
 
-# rewrite the design value from its generator
-design: $(TOOL)
-	$(TOOL) design --out design/comparator.toml
+# The hand-calculated first design is kept beside the sized one for comparison.
+hand: $(TOOL)
+	$(TOOL) design --out build/hand/comparator.toml
+	$(TOOL) views --design build/hand/comparator.toml --netlist build/hand/comparator.spice \
+		--gds build/hand/comparator.gds --lef build/hand/comparator.lef
+
+# Size the comparator from the limits and the fitted tables, which make fit writes.
+size: $(TOOL)
+	$(TOOL) size --limits signoff/comparator.limits.toml --tables build/fit --mismatch fit/mismatch.csv \
+		--out design/comparator.toml --prediction design/prediction.csv
+	python3 tests/faults/make_patches.py
 
 # Views come from the design value alone, because every planted fault rebuilds them in a copy.
 views: $(TOOL)
@@ -24,6 +33,11 @@ fit: $(TOOL)
 
 signoff: views
 	signoff run signoff/comparator.toml
+
+# prediction table, run after make signoff
+report: $(TOOL)
+	$(TOOL) report --prediction design/prediction.csv --values build/signoff/comparator/spec/values.csv \
+		--run build/signoff/comparator/report.json --pending signoff/pending --out doc/prediction.md
 
 # The long Monte Carlo runs outside CI; its report names the run.
 mc500: views

@@ -27,19 +27,19 @@ First review
      - blocker
      - At ff, 3.6 V, 125 C, vcm 0.9 V and 150 nA of ibias, the first-stage output must climb about 2.5 V driven by about 0.1 ISS. With 1 uA in all the best split gave 14.6 us.
      - The current budget is raised to a few uA against the 10 uA limit, and both stages are modelled for the delay. The hand-sized design spends more on the tail and the sink (see the hand sizing note).
-     - The delay row is measured on the extracted netlist at every corner by ``signoff run``, and the fault ``second_stage_bias_halved`` must fail it (see the closing figures of the sign-off run). The prediction table comes with the sizer and has not run yet.
+     - The delay row is measured on the extracted netlist at every corner by ``signoff run``, and the fault ``second_stage_bias_halved`` must fail it. The sizer models both stages and predicts the delay with the sink halved, and ``doc/prediction.md`` puts each predicted delay beside the measured one.
    * - 3
      - The plain-tail fault is caught thinly or missed
      - serious
      - A 0.45 um tail at 200 nA still has 5 to 10 Mohm, and the mirror cancels a common tail change in weak inversion, so the worst of 30 samples lands between 58 and 62 dB.
      - The fault shortens the whole tail mirror unit and removes the cascode. The load is long and strongly inverted, so the load's current mismatch makes the tail impedance show in CMRR. The CMRR bench prints both the range figure and the worst 50 mV step.
-     - The fault entry ``tail_cascode_removed``, run by ``signoff run`` in CI, and its early run in ``doc/fault_runs.md`` (worst sample 56.8 dB, 147 of 180 samples under 60 dB). The sizer's prediction of the faulted CMRR comes with the sizer and has not run yet.
+     - The fault entry ``tail_cascode_removed``, run by ``signoff run`` in CI, and its early run in ``doc/fault_runs.md`` (worst sample 56.8 dB, 147 of 180 samples under 60 dB). The sizer predicts the faulted CMRR (``cmrr_plain_tail`` in ``design/prediction.csv``).
    * - 4
      - The cascoded tail had no headroom at the planned pair size
      - serious
      - At ss, -40 C and vcm 0.9 V the common source sits at 0.21 to 0.27 V, which leaves 0 to 14 mV for the two tail devices above their saturation voltages.
      - The pair runs in weak inversion at a large W/L, and the cascode gate comes from its own bias branch. The margin of each tail device is checked at every corner and both ends of the common-mode range (see case 2 of the second review).
-     - The hand sizing run reports the margins of MT and MTC separately at each CI corner and at the crossings. The sizer's rejection test comes with the sizer and has not run yet.
+     - The sizer keeps a design only when MT and MTC each hold 25 mV and both together 50 mV, at every CI corner and crossing and both ends of the range. ``tests/sizer.rs`` rejects a window 1 mV under either margin and keeps one at it, and compares the sizer's tail, cascode-source and cascode-gate voltages with an ngspice operating point within 5 mV.
    * - 5
      - Views needed sign-off output before sign-off ran
      - serious
@@ -63,7 +63,7 @@ First review
      - minor
      - The kit's 7 mV um and 4.5 mV um are per device, so a pair's difference is 9.9 and 6.4 mV um. Sizing with 7 gives a real 3 sigma of 4.7 mV instead of 3.5 mV.
      - The sizer uses the pair-difference coefficient fitted from device-pair Monte Carlo runs and adds the systematic term.
-     - ``make fit`` fits the pair-difference coefficients from device-pair Monte Carlo runs (``fit/mismatch.csv``), and ``tests/mismatch.rs`` holds them near sqrt(2) times the kit's figure. The sizer that uses them is not built yet.
+     - ``make fit`` fits the pair-difference coefficients from device-pair Monte Carlo runs (``fit/mismatch.csv``), and ``tests/mismatch.rs`` holds them near sqrt(2) times the kit's figure. The sizer's offset model reads them and adds the systematic term.
 
 Second review
 -------------
@@ -86,7 +86,7 @@ Second review
      - The tail window is a sum and can hide one tail device in triode
      - The two drain-source voltages add up to the common-source voltage, so their sum says nothing of the split between MT and MTC.
      - MT and MTC must each stay at least 25 mV above saturation at every corner and crossing, and their sum at least 50 mV.
-     - The hand sizing note reports both margins apart. The sizer is not built yet, so the case stands in ``signoff/pending`` as ``jolly-pair:sizer:tail_margin_each``.
+     - Fixed. The sizer holds each device at 25 mV and the sum at 50 mV (``sizer::window_holds``), tested in ``tests/sizer.rs``.
    * - 9.3
      - The fast-ramp row can pass while ok never falls
      - With about 0.6 to 1 uA into 1 pF, ok falls at under 1 V/us, slower than a 1 V/us supply, so ok follows vdd down. A bench that counts crossings of a fixed 1.65 V still sees two changes.

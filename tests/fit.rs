@@ -23,6 +23,7 @@ fn small_plan() -> SweepPlan {
         corners: vec!["tt".into()],
         temps_c: vec![27],
         lengths_um: vec![0.85, 1.0, 1.5],
+        vsb: vec![0.0, 0.4, 0.8],
         ..SweepPlan::default()
     }
 }

@@ -7,6 +7,13 @@ build="${BUILD_DIR:-$(cd "$here/../.." && pwd)/build/hand_sizing/runs}"
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 
+# The decks simulate the hand-sized design, which make hand writes beside the sized one.
+netlist="$here/../../build/hand/comparator.spice"
+if [ ! -s "$netlist" ]; then
+    echo "no $netlist: run make hand first" >&2
+    exit 1
+fi
+
 # corners as process vdd temp
 ci_corners="tt:3.3:27 ss:2.7:-40 ff:3.6:125"
 samples="${SAMPLES:-30}"
@@ -18,7 +25,7 @@ run_deck() {
     local folder="$build/$name"
     rm -rf "$folder"
     mkdir -p "$folder"
-    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$here/../../cells/comparator.spice" "$here/$deck.sp" "$folder/"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$netlist" "$here/$deck.sp" "$folder/"
     cat > "$folder/corner.inc" <<END
 .lib cornerMOShv.lib mos_$process
 .temp $temp
@@ -40,7 +47,7 @@ run_supply() {
     local bench="$here/../../benches/supply.sp"
     rm -rf "$folder"
     mkdir -p "$folder"
-    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$here/../../cells/comparator.spice" "$folder/"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$netlist" "$folder/"
     {
         head -n 1 "$bench"
         echo ".lib cornerMOShv.lib mos_$process"

@@ -6,7 +6,7 @@ pub mod sweep;
 pub mod table;
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::time::{Duration, Instant};
@@ -18,8 +18,20 @@ pub use square_law::{read_summary, SummaryRow};
 pub use sweep::SweepPlan;
 pub use table::{Point, Table};
 
+// Width of the second set of tables, for units whose fingers are narrow enough to shift their threshold.
+pub const NARROW_WIDTH_UM: f64 = 0.5;
+
+pub fn narrow_tables(tables: &Path) -> PathBuf {
+    tables.join("narrow")
+}
+
 pub fn fit(runner: &Runner, tables: &Path, summary: &Path) -> Result<(), Error> {
-    fit_with(runner, &SweepPlan::default(), tables, summary).map(|_| ())
+    fit_with(runner, &SweepPlan::default(), tables, summary)?;
+
+    // sweep again at the narrow width
+    let narrow = SweepPlan { width_um: NARROW_WIDTH_UM, ..SweepPlan::default() };
+    let folder = narrow_tables(tables);
+    fit_with(runner, &narrow, &folder, &folder.join("summary.csv")).map(|_| ())
 }
 
 /// Sweep, write one gm/ID table a device, corner and temperature, and fit the summary.

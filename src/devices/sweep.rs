@@ -43,7 +43,8 @@ impl Default for SweepPlan {
             vgs_max: SUPPLY_V,
             // VDS is dense below 0.5 V and near 1 V, because gds/ID is interpolated across it.
             vds: vec![0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.65, 0.8, 1.0, 1.2, 1.5, 1.8, 2.1, 2.5, 2.9, 3.3],
-            vsb: vec![0.0, 0.4, 0.8],
+            // VSB reaches 1.2 V because the pair's common source sits near 0.95 V at vcm 1.5 V, ff and 125 C.
+            vsb: vec![0.0, 0.4, 0.8, 1.2],
         }
     }
 }

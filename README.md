@@ -35,7 +35,8 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | Path | Contents |
 |---|---|
 | `src/` | the tool: design value, netlist writer, MOS drawer, placement and routing, GDS and LEF writers |
-| `design/comparator.toml` | the design value, written by `make design` |
+| `design/comparator.toml` | the design value, written by `make size` |
+| `design/prediction.csv` | the sizer's predicted figures of that design at every corner |
 | `cells/comparator.spice` | the netlist, written by `make views` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff` |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlist |
@@ -49,13 +50,29 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 
 | Target | Does |
 |---|---|
-| `design` | writes `design/comparator.toml` from the hand-calculated sizes in `src/comparator.rs` |
+| `size` | searches the sizing grid with the fitted tables and writes `design/comparator.toml` and `design/prediction.csv` (needs `make fit`) |
+| `hand` | writes the hand-calculated first design and its netlist to `build/hand/`, for comparison |
 | `views` | writes the netlist, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
 | `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/` |
 | `signoff` | `make views`, then the whole sign-off |
+| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `test` | the Rust tests |
 | `lock` | `signoff lock`, which compares the locked files with their copies here |
+
+## Sizing
+
+`make size` searches a grid of pair widths, lengths and unit counts, load lengths, tail and sink mirror ratios and cascode-bias lengths. For each grid point it solves the balanced operating point from the fitted gm/ID tables (units with fingers under 1.6 um read the tables swept at 0.5 um), and predicts the gain, the worst-of-30 CMRR, the offset, the supply current, both delays and the tail margins at every CI corner. A design is kept only when it meets every binding row with margin:
+
+| Row | Kept when |
+|---|---|
+| gain, CMRR | 3 dB above the limit |
+| offset | mean plus 3 sigma within 80% of the limit |
+| delay | within 80% of the limit, both edges |
+| tail | MT and MTC each 25 mV above saturation and 50 mV together, at every CI corner and crossing, at both ends of the common-mode range |
+| supply, area | within the limit |
+
+The search tries the grid in order of nominal current and stops at the first current level that holds a design. Of the kept designs it picks the lowest predicted supply current (in steps of 50 nA, about the model's error), then the smallest layout area. The same inputs always give the same design.
 
 ## Benches
 
@@ -80,4 +97,4 @@ The servo is a bench-only error amplifier that drives inn through a large induct
 | `load_pmos_narrow` | M4 20% narrower than M3 | `spec:offset` |
 | `second_stage_bias_halved` | M6 at half its units | `spec:delay` |
 
-Never edit `cells/comparator.spice`, `lef/comparator.lef` or `design/comparator.toml` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
+Never edit `cells/comparator.spice`, `lef/comparator.lef`, `design/comparator.toml` or `design/prediction.csv` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.

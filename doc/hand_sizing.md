@@ -44,7 +44,7 @@ Each group is a repeated unit. W is the unit's total width over its `ng` fingers
 | MPC | pmos | 1 | 4 | 1 | 2 | MPB |
 | MBC | nmos | 0.5 | 3.05 | 1 | 1 | |
 
-These sizes are typed into `Comparator::hand_sized` in `src/comparator.rs`, which writes `design/comparator.toml` (`make design`). The decks simulate the netlist that `make views` writes from that value, `cells/comparator.spice`.
+These sizes are typed into `Comparator::hand_sized` in `src/comparator.rs`. `make hand` writes that value and its netlist to `build/hand/`, beside the sized design that later replaced it, and the decks simulate that netlist.
 
 ## Reasoning by group
 
@@ -78,7 +78,7 @@ Every figure below was printed by `sim/hand_sizing/run.sh` (command `sim/hand_si
 
 ### Supply current
 
-Deck `benches/supply.sp`, wrapped with the models and `cells/comparator.spice`, at 3.6 V, 125 C and ibias 250 nA, with inp 10 mV above inn so that `out` is high.
+Deck `benches/supply.sp`, wrapped with the models and the hand-sized netlist, at 3.6 V, 125 C and ibias 250 nA, with inp 10 mV above inn so that `out` is high.
 
 | Process | Supply (uA) |
 |---|---|
@@ -159,4 +159,4 @@ At 150 nA the MT margin is 18 mV to 22 mV at every corner, and at 250 nA the MTC
 
 ## Running the decks
 
-You run everything with `sim/hand_sizing/run.sh` from the project root after setting `PDK_ROOT`. Each ngspice run gets its own folder under `build/hand_sizing/runs` with a copy of the kit's `.spiceinit`, the deck, `cells/comparator.spice` and a `corner.inc` that holds the model section, the temperature and the parameters. The script stops on the first run that fails or prints no value. `SAMPLES` sets the number of mismatch samples (30 by default), and the whole script takes about five minutes on one core.
+You run everything with `sim/hand_sizing/run.sh` from the project root after `make hand` and with `PDK_ROOT` set. Each ngspice run gets its own folder under `build/hand_sizing/runs` with a copy of the kit's `.spiceinit`, the deck, the hand-sized netlist and a `corner.inc` that holds the model section, the temperature and the parameters. The script stops on the first run that fails or prints no value. `SAMPLES` sets the number of mismatch samples (30 by default), and the whole script takes about five minutes on one core.
