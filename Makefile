@@ -46,8 +46,15 @@ mc500: views
 	mv build/mc500.log build/mc500/mc500.log
 	scripts/mc500_report.sh build/mc500 doc/mc500.md
 
+# The own layout checks all run, so one failure does not hide the others.
+.PHONY: check-layout
+check-layout: views
+	status=0; for check in guard_ring latchup wide_metal; do \
+		$(PYTHON_EXE) rules/$$check.py build/gds/comparator.gds comparator || status=1; done; exit $$status
+
 test: $(TOOL)
 	$(CARGO) test --locked
+	$(PYTHON_EXE) -m unittest discover -s rules/tests -v
 
 lock:
 	signoff lock

@@ -57,7 +57,8 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `signoff` | `make views`, then the whole sign-off |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
-| `test` | the Rust tests |
+| `check-layout` | `make views`, then the project's own layout checks on `build/gds/comparator.gds` |
+| `test` | the Rust tests and the layout checks' own tests |
 | `lock` | `signoff lock`, which compares the locked files with their copies here |
 
 ## Sizing
@@ -89,6 +90,18 @@ Every bench is a plain ngspice deck that `signoff` runs on the extracted netlist
 
 The servo is a bench-only error amplifier that drives inn through a large inductor. Its gain is swept up from 1e-2 to 1e4 in a DC sweep so that each point starts from a converged one, and a servo bench prints its figure only when out is within 1 mV of vdd/2.
 
+## Own layout checks
+
+`signoff` runs the kit's DRC and LVS. Three checks of the project's own, in KLayout Python under `rules/`, run with `make check-layout`:
+
+| Script | Checks |
+|---|---|
+| `rules/guard_ring.py` | every device of the input pair (traced from the `inp` and `inn` labels down to the gates) sits in a closed, contacted p+ tap ring, and every load device in a closed, contacted n+ ring in NWell |
+| `rules/latchup.py` | LU.b: every part of N+ Activ outside NWell lies within 20 um of a contacted p+ substrate tie |
+| `rules/wide_metal.py` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
+
+Each prints what it found and the worst figure, and exits non-zero on a violation or on a missing or unreadable GDS. Where a script reads a rule more strictly than the kit's deck (LU.b counts every part of a shape and only contacted ties), its comment says so.
+
 ## Faults
 
 | Fault | Patch | Must fail |
@@ -96,5 +109,8 @@ The servo is a bench-only error amplifier that drives inn through a large induct
 | `tail_cascode_removed` | MTC removed, mirror unit at L = 0.45 um | `spec:cmrr` |
 | `load_pmos_narrow` | M4 20% narrower than M3 | `spec:offset` |
 | `second_stage_bias_halved` | M6 at half its units | `spec:delay` |
+| `guard_ring_deleted` | the pair row drawn without its tap ring (a patch of `src/layout/mod.rs`) | `make check-layout`, which must print `guard ring missing around` |
+
+The circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design.
 
 Never edit `cells/comparator.spice`, `lef/comparator.lef`, `design/comparator.toml` or `design/prediction.csv` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
