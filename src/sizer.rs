@@ -699,22 +699,7 @@ pub fn evaluate(choice: &Choice, devices: &Devices, limits: &Limits) -> Result<O
 }
 
 fn evaluate_all(choices: &[Choice], devices: &Devices, limits: &Limits, workers: usize) -> Result<Vec<Option<Kept>>, Error> {
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: std::sync::Mutex<Vec<Option<Result<Option<Kept>, Error>>>> =
-        std::sync::Mutex::new((0..choices.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.max(1) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                if index >= choices.len() {
-                    break;
-                }
-                let result = evaluate(&choices[index], devices, limits);
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
-    });
-    results.into_inner().unwrap().into_iter().map(|result| result.expect("every grid point ran")).collect()
+    crate::pool::map(choices, workers, |choice| evaluate(choice, devices, limits)).into_iter().collect()
 }
 
 // Pick the best kept design, scanning in grid order so that a full tie keeps the earlier one.

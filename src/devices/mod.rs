@@ -7,9 +7,8 @@ pub mod table;
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
-use std::sync::Mutex;
-use std::time::{Duration, Instant};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
 
 use crate::spice::runner::{Deck, Outcome, Runner};
 use crate::Error;
@@ -65,35 +64,25 @@ pub fn fit_with(runner: &Runner, plan: &SweepPlan, tables: &Path, summary: &Path
     println!("fit: {} sweep runs done in {:.1} s", decks.len(), started.elapsed().as_secs_f64());
 
     // convert the sweeps to tables and fit them, in parallel
-    let next = AtomicUsize::new(0);
     let written = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<Vec<SummaryRow>, Error>>>> =
-        Mutex::new((0..cases.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..runner.workers.min(cases.len()).max(1) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                if index >= cases.len() {
-                    break;
-                }
-                let outcome = outcomes[index].as_ref().expect("failures were refused above");
-                let result = tabulate(plan, &cases[index], outcome, tables);
-                if let Ok(rows) = &result {
-                    let count = written.fetch_add(1, Ordering::SeqCst) + 1;
-                    println!(
-                        "fit: table {count} of {} written, {} ({} lengths fitted)",
-                        cases.len(),
-                        cases[index].table_path(tables).display(),
-                        rows.len()
-                    );
-                }
-                results.lock().unwrap()[index] = Some(result);
-            });
+    let indices: Vec<usize> = (0..cases.len()).collect();
+    let results = crate::pool::map(&indices, runner.workers, |&index| {
+        let outcome = outcomes[index].as_ref().expect("failures were refused above");
+        let result = tabulate(plan, &cases[index], outcome, tables);
+        if let Ok(rows) = &result {
+            let count = written.fetch_add(1, Ordering::SeqCst) + 1;
+            println!(
+                "fit: table {count} of {} written, {} ({} lengths fitted)",
+                cases.len(),
+                cases[index].table_path(tables).display(),
+                rows.len()
+            );
         }
+        result
     });
     let mut rows = Vec::new();
-    for result in results.into_inner().unwrap() {
-        rows.extend(result.expect("every case was converted")?);
+    for result in results {
+        rows.extend(result?);
     }
 
     // write the summary
@@ -116,28 +105,11 @@ fn tabulate(plan: &SweepPlan, case: &sweep::Case, outcome: &Outcome, tables: &Pa
 
 // Runs finish in any order, so a watcher counts the run folders that hold an output log.
 fn run_with_progress(runner: &Runner, decks: &[Deck]) -> Result<Vec<Result<Outcome, Error>>, Error> {
-    for deck in decks {
-        let folder = runner.root.join(&deck.name);
-        if folder.exists() {
-            fs::remove_dir_all(&folder).map_err(|error| Error::file(&folder, error))?;
-        }
-    }
-    let finished = AtomicBool::new(false);
-    let outcomes = std::thread::scope(|scope| {
-        scope.spawn(|| {
-            let mut shown = 0;
-            while !finished.load(Ordering::SeqCst) {
-                let done = decks.iter().filter(|deck| runner.root.join(&deck.name).join("output.log").is_file()).count();
-                if done != shown && done < decks.len() {
-                    println!("fit: {done} of {} sweep runs done", decks.len());
-                    shown = done;
-                }
-                std::thread::sleep(Duration::from_millis(250));
-            }
-        });
-        let outcomes = runner.run_all(decks);
-        finished.store(true, Ordering::SeqCst);
-        outcomes
-    });
-    Ok(outcomes)
+    let done = AtomicUsize::new(0);
+    Ok(crate::pool::map(decks, runner.workers, |deck| {
+        let outcome = runner.run(deck);
+        let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+        println!("fit: {count} of {} sweep runs done", decks.len());
+        outcome
+    }))
 }

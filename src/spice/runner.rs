@@ -5,8 +5,6 @@ use std::env;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use crate::Error;
 
@@ -190,21 +188,6 @@ impl Runner {
 
     // Run decks in parallel, one worker a core, each in its own folder.
     pub fn run_all(&self, decks: &[Deck]) -> Vec<Result<Outcome, Error>> {
-        let next = AtomicUsize::new(0);
-        let results: Mutex<Vec<Option<Result<Outcome, Error>>>> = Mutex::new(Vec::new());
-        results.lock().unwrap().resize_with(decks.len(), || None);
-        std::thread::scope(|scope| {
-            for _ in 0..self.workers.min(decks.len()).max(1) {
-                scope.spawn(|| loop {
-                    let index = next.fetch_add(1, Ordering::SeqCst);
-                    if index >= decks.len() {
-                        break;
-                    }
-                    let result = self.run(&decks[index]);
-                    results.lock().unwrap()[index] = Some(result);
-                });
-            }
-        });
-        results.into_inner().unwrap().into_iter().map(|result| result.expect("every deck ran")).collect()
+        crate::pool::map(decks, self.workers, |deck| self.run(deck))
     }
 }
