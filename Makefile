@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: hand size views fit signoff report mc500 test lock clean
+.PHONY: hand size views fit signoff report mc500 crossings test lock clean
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -41,10 +41,23 @@ report: $(TOOL)
 
 # The long Monte Carlo runs outside CI; its report names the run.
 mc500: views
-	mkdir -p build/mc500
 	signoff sim signoff/comparator.toml offset cmrr --samples 500 --out build/mc500 > build/mc500.log
-	mv build/mc500.log build/mc500/mc500.log
-	scripts/mc500_report.sh build/mc500 doc/mc500.md
+	mv build/mc500.log build/mc500/sim.log
+	scripts/sim_report.sh build/mc500 doc/mc500.md "500-sample Monte Carlo of the comparator" \
+		"The offset and CMRR benches ran with 500 mismatch samples at each CI corner on the extracted netlist." \
+		"signoff sim signoff/comparator.toml offset cmrr --samples 500 --out build/mc500" "offset cmrr" \
+		"Input offset, mean and 3 sigma" "CMRR over vcm 0.9 V to 1.5 V, every mismatch sample"
+
+# The crossing study runs every binding bench at the crossings, outside CI.
+CROSSINGS := ff_2v7_125,sf_2v7_m40,sf_2v7_125,sf_3v6_m40,sf_3v6_125,fs_2v7_m40,fs_2v7_125,fs_3v6_m40,fs_3v6_125
+crossings: views
+	signoff sim signoff/crossings.toml supply gain cmrr offset delay --corner $(CROSSINGS) --out build/crossings > build/crossings.log
+	mv build/crossings.log build/crossings/sim.log
+	scripts/sim_report.sh build/crossings doc/crossings.md "Crossing study of the comparator" \
+		"The supply, gain, CMRR, offset and delay benches ran on the extracted netlist at each crossing of signoff/crossings.toml, with the rows' own conditions and samples." \
+		"signoff sim signoff/crossings.toml supply gain cmrr offset delay --corner CROSSINGS --out build/crossings" "supply gain cmrr offset delay" \
+		"Supply current at 3.6 V and 125 C, ibias included" "Open-loop DC gain" "CMRR over vcm 0.9 V to 1.5 V, every mismatch sample" \
+		"Input offset, mean and 3 sigma" "Delay at 10 mV overdrive into 1 pF, worse edge"
 
 # The own layout checks all run, so one failure does not hide the others.
 .PHONY: check-layout

@@ -57,6 +57,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `signoff` | `make views`, then the whole sign-off |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
+| `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
 | `check-layout` | `make views`, then the project's own layout checks on `build/gds/comparator.gds` |
 | `test` | the Rust tests and the layout checks' own tests |
 | `lock` | `signoff lock`, which compares the locked files with their copies here |
