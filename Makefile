@@ -54,10 +54,11 @@ crossings: views
 	signoff sim signoff/crossings.toml supply gain cmrr offset delay --corner $(CROSSINGS) --out build/crossings > build/crossings.log
 	mv build/crossings.log build/crossings/sim.log
 	scripts/sim_report.sh build/crossings doc/crossings.md "Crossing study of the comparator" \
-		"The supply, gain, CMRR, offset and delay benches ran on the extracted netlist at each crossing of signoff/crossings.toml, with the rows' own conditions and samples." \
+		"The supply, gain, CMRR, offset and delay benches ran on the extracted netlist at each crossing of signoff/crossings.toml, with the rows' own conditions and samples. The two stretch rows that these benches measure are judged too; a stretch row does not bind." \
 		"signoff sim signoff/crossings.toml supply gain cmrr offset delay --corner CROSSINGS --out build/crossings" "supply gain cmrr offset delay" \
 		"Supply current at 3.6 V and 125 C, ibias included" "Open-loop DC gain" "CMRR over vcm 0.9 V to 1.5 V, every mismatch sample" \
-		"Input offset, mean and 3 sigma" "Delay at 10 mV overdrive into 1 pF, worse edge"
+		"Input offset, mean and 3 sigma" "Delay at 10 mV overdrive into 1 pF, worse edge" \
+		"CMRR, stretch" "Input offset at 3 sigma, stretch"
 
 # The own layout checks all run, so one failure does not hide the others.
 .PHONY: check-layout
