@@ -81,7 +81,7 @@ Second review
      - The crossing study ran only the shortest bench
      - The supply bench reads a few uA at any crossing, whatever the delay, CMRR and offset do. At sf, 3.6 V and 125 C the fast PMOS keeps VSG5 small while the slow NMOS pair lowers the common source, so the first stage swings further than at ff.
      - The crossing study runs the gain, CMRR, offset and delay benches at every crossing (sf and fs at 2.7 V and 3.6 V, at -40 C and 125 C), at the rows' vcm and ibias values.
-     - Fixed. ``make crossings`` runs the supply, gain, CMRR, offset and delay benches on the extracted netlist at nine crossings (``signoff/crossings.toml``) with the rows' own conditions and samples, and writes ``doc/crossings.md``. In its run every row was met, and the slowest falling edge was 3.20 us at sf, 3.6 V and 125 C, above the 3.17 us at ff.
+     - Fixed. ``make crossings`` runs the supply, gain, CMRR, offset and delay benches on the extracted netlist at nine crossings (``signoff/crossings.toml``) with the rows' own conditions and samples, and writes ``doc/crossings.md``. In its run (commit 7f4701e) every binding row was met, and the slowest falling edge was 3.20 us at sf, 3.6 V and 125 C, above the 3.17 us at ff. The CMRR stretch row of 75 dB was missed at sf and 125 C (74.48 dB at 3.6 V and 74.82 dB at 2.7 V, worst samples). A stretch row does not bind, so the design was not changed for it.
    * - 9.2
      - The tail window is a sum and can hide one tail device in triode
      - The two drain-source voltages add up to the common-source voltage, so their sum says nothing of the split between MT and MTC.
