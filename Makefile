@@ -14,7 +14,7 @@ $(TOOL): $(SOURCES)
 hand: $(TOOL)
 	$(TOOL) design --out build/hand/comparator.toml
 	$(TOOL) views --design build/hand/comparator.toml --netlist build/hand/comparator.spice \
-		--gds build/hand/comparator.gds --lef build/hand/comparator.lef
+		--symbol build/hand/comparator.sym --gds build/hand/comparator.gds --lef build/hand/comparator.lef
 
 # Size the comparator from the limits and the fitted tables, which make fit writes.
 size: $(TOOL)
@@ -25,7 +25,7 @@ size: $(TOOL)
 # Views come from the design value alone, because every planted fault rebuilds them in a copy.
 views: $(TOOL)
 	$(TOOL) views --design design/comparator.toml --netlist cells/comparator.spice \
-		--gds build/gds/comparator.gds --lef build/lef/comparator.lef
+		--symbol cells/comparator.sym --gds build/gds/comparator.gds --lef build/lef/comparator.lef
 
 # Fitting writes build/fit and the committed summaries in fit/; views never read them.
 fit: $(TOOL)
@@ -34,10 +34,16 @@ fit: $(TOOL)
 signoff: views
 	signoff run signoff/comparator.toml
 
-# prediction table, run after make signoff
+# prediction table, datasheet and Verilog model, run after make signoff
 report: $(TOOL)
 	$(TOOL) report --prediction design/prediction.csv --values build/signoff/comparator/spec/values.csv \
-		--run build/signoff/comparator/report.json --pending signoff/pending --out doc/prediction.md
+		--run build/signoff/comparator/report.json --pending signoff/pending --out doc/prediction.md \
+		--limits signoff/comparator.limits.toml --verilog cells/comparator.v --datasheet doc/datasheet.md
+
+# The model's testbench expects the worst delay of the run, so it runs after make report.
+.PHONY: verilog-test
+verilog-test:
+	scripts/verilog_test.sh cells/comparator.v build/signoff/comparator/spec/values.csv
 
 # The long Monte Carlo runs outside CI; its report names the run.
 mc500: views

@@ -6,6 +6,7 @@ pub mod layout;
 pub mod pool;
 pub mod sizer;
 pub mod spice;
+pub mod symbol;
 pub mod theory;
 
 use std::fmt;

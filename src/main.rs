@@ -1,5 +1,6 @@
 // jolly-pair command line
 
+mod datasheet;
 mod report;
 
 use std::fs;
@@ -13,7 +14,7 @@ use jolly_pair::devices;
 use jolly_pair::layout::{self, writers};
 use jolly_pair::sizer;
 use jolly_pair::spice::runner::Runner;
-use jolly_pair::{spice, Error};
+use jolly_pair::{spice, symbol, Error};
 
 #[derive(Parser)]
 #[command(name = "jolly-pair", about = "Sizes, draws and writes the views of the brown-out comparator")]
@@ -56,18 +57,21 @@ enum Command {
         #[arg(long)]
         explain: Option<PathBuf>,
     },
-    /// Write the netlist, GDS and LEF from a design value
+    /// Write the netlist, xschem symbol, GDS and LEF from a design value
     Views {
         #[arg(long, default_value = "design/comparator.toml")]
         design: PathBuf,
         #[arg(long, default_value = "cells/comparator.spice")]
         netlist: PathBuf,
+        /// the xschem symbol, named after the cell because xschem calls the subcircuit by the file's name
+        #[arg(long, default_value = "cells/comparator.sym")]
+        symbol: PathBuf,
         #[arg(long, default_value = "build/gds/comparator.gds")]
         gds: PathBuf,
         #[arg(long, default_value = "build/lef/comparator.lef")]
         lef: PathBuf,
     },
-    /// Put each prediction beside signoff's measured figure and check the gain
+    /// Put each prediction beside signoff's measured figure, check the gain, and write the datasheet and the Verilog model
     Report {
         #[arg(long, default_value = "design/prediction.csv")]
         prediction: PathBuf,
@@ -79,6 +83,12 @@ enum Command {
         pending: PathBuf,
         #[arg(long, default_value = "doc/prediction.md")]
         out: PathBuf,
+        #[arg(long, default_value = "signoff/comparator.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "cells/comparator.v")]
+        verilog: PathBuf,
+        #[arg(long, default_value = "doc/datasheet.md")]
+        datasheet: PathBuf,
     },
 }
 
@@ -89,24 +99,35 @@ fn create_parent(path: &Path) -> Result<(), Error> {
     Ok(())
 }
 
-fn views(design_path: &Path, netlist: &Path, gds: &Path, lef: &Path) -> Result<(), Error> {
+fn views(design_path: &Path, netlist: &Path, symbol_path: &Path, gds: &Path, lef: &Path) -> Result<(), Error> {
     // build everything before writing anything
     let design = Comparator::load(design_path)?;
     let source = design_path.display().to_string();
     let text = spice::netlist(&design, &source);
+    let symbol_text = symbol::symbol(&design, &source)?;
+    let named_for_cell = symbol_path.extension().is_some_and(|extension| extension == "sym")
+        && symbol_path.file_stem().is_some_and(|stem| stem.to_str() == Some(design.cell.as_str()));
+    if !named_for_cell {
+        return Err(Error::file(
+            symbol_path,
+            format!("the symbol must be named {}.sym, because xschem calls the subcircuit by the symbol's file name", design.cell),
+        ));
+    }
     let drawn = layout::draw(&design)?;
     layout::mos::check_shapes(&drawn.drawing).map_err(Error)?;
 
     // write the views
-    for path in [netlist, gds, lef] {
+    for path in [netlist, symbol_path, gds, lef] {
         create_parent(path)?;
     }
     fs::write(netlist, text).map_err(|error| Error::file(netlist, error))?;
+    fs::write(symbol_path, symbol_text).map_err(|error| Error::file(symbol_path, error))?;
     writers::save_gds(&drawn, gds)?;
     writers::save_lef(&drawn, lef, &source)?;
     println!(
-        "wrote {}, {} and {} ({:.2} um x {:.2} um)",
+        "wrote {}, {}, {} and {} ({:.2} um x {:.2} um)",
         netlist.display(),
+        symbol_path.display(),
         gds.display(),
         lef.display(),
         drawn.width as f64 / 1000.0,
@@ -158,7 +179,7 @@ fn run(cli: Cli) -> Result<(), Error> {
             println!("wrote {}", out.display());
             Ok(())
         }
-        Command::Views { design, netlist, gds, lef } => views(&design, &netlist, &gds, &lef),
+        Command::Views { design, netlist, symbol, gds, lef } => views(&design, &netlist, &symbol, &gds, &lef),
         Command::Size { limits, tables, mismatch, out, prediction, explain } => {
             size(&limits, &tables, &mismatch, &out, &prediction, explain.as_deref())
         }
@@ -171,8 +192,8 @@ fn run(cli: Cli) -> Result<(), Error> {
             println!("fit took {:.1} s", started.elapsed().as_secs_f64());
             Ok(())
         }
-        Command::Report { prediction, values, run, pending, out } => {
-            report::run(&report::Paths { prediction, values, run, pending, out })
+        Command::Report { prediction, values, run, pending, out, limits, verilog, datasheet } => {
+            report::run(&report::Paths { prediction, values, run, pending, out, limits, verilog, datasheet })
         }
     }
 }

@@ -7,8 +7,10 @@ use std::process::Command;
 
 use jolly_pair::Error;
 
+use crate::datasheet::{self, RunRecord};
+
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
-const VALUES_HEADER: &str = "row,where,value,unit,netlist";
+pub(crate) const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 const MEASURED_ROWS: [&str; 6] = ["gain", "cmrr", "offset", "supply", "delay", "psrr"];
 const GAIN_TOLERANCE_DB: f64 = 3.0;
 const PENDING_PREFIX: &str = "jolly-pair:prediction:";
@@ -19,6 +21,9 @@ pub struct Paths {
     pub run: PathBuf,
     pub pending: PathBuf,
     pub out: PathBuf,
+    pub limits: PathBuf,
+    pub verilog: PathBuf,
+    pub datasheet: PathBuf,
 }
 
 struct Figure {
@@ -65,11 +70,6 @@ impl GainCorner {
     }
 }
 
-struct Run {
-    name: String,
-    verdict: String,
-}
-
 // Split one CSV line, honouring double quotes
 fn split_csv(line: &str) -> Result<Vec<String>, String> {
     let mut fields = Vec::new();
@@ -94,7 +94,7 @@ fn split_csv(line: &str) -> Result<Vec<String>, String> {
     Ok(fields)
 }
 
-fn parse_value(text: &str) -> Result<f64, String> {
+pub(crate) fn parse_value(text: &str) -> Result<f64, String> {
     match text.trim().parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
         _ => Err(format!("value '{text}' is not a finite number")),
@@ -105,7 +105,7 @@ fn parse_value(text: &str) -> Result<f64, String> {
 type Rows = (Vec<(usize, Vec<String>)>, Option<String>);
 
 // Read rows under a fixed header, skipping comments
-fn read_rows(path: &Path, header: &str) -> Result<Rows, Error> {
+pub(crate) fn read_rows(path: &Path, header: &str) -> Result<Rows, Error> {
     let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
     let mut rows = Vec::new();
     let mut note = None;
@@ -321,53 +321,6 @@ fn read_pending(path: &Path) -> Result<Vec<(String, String)>, Error> {
     Ok(listed)
 }
 
-// Find a top-level string field of a JSON object
-fn json_field(text: &str, key: &str) -> Option<String> {
-    let mut depth = 0;
-    let mut characters = text.char_indices();
-    let mut last_string: Option<String> = None;
-    let mut after_key = false;
-    while let Some((_, character)) = characters.next() {
-        match character {
-            '{' | '[' => {
-                depth += 1;
-                after_key = false;
-            }
-            '}' | ']' => depth -= 1,
-            ':' if depth == 1 => after_key = last_string.as_deref() == Some(key),
-            ',' => after_key = false,
-            '"' => {
-                let mut string = String::new();
-                while let Some((_, inner)) = characters.next() {
-                    match inner {
-                        '\\' => {
-                            if let Some((_, escaped)) = characters.next() {
-                                string.push(escaped);
-                            }
-                        }
-                        '"' => break,
-                        _ => string.push(inner),
-                    }
-                }
-                if after_key && depth == 1 {
-                    return Some(string);
-                }
-                last_string = Some(string);
-            }
-            _ => {}
-        }
-    }
-    None
-}
-
-fn read_run(path: &Path) -> Result<Run, Error> {
-    let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
-    let field = |key: &str| {
-        json_field(&text, key).ok_or_else(|| Error::file(path, format!("has no top-level \"{key}\" string")))
-    };
-    Ok(Run { name: field("name")?, verdict: field("verdict")? })
-}
-
 // Name the commit and whether the tree has changes
 fn commit_note() -> String {
     let git = |arguments: &[&str]| {
@@ -397,7 +350,7 @@ fn write_report(
     paths: &Paths,
     prediction: &Table,
     values: &Table,
-    run: &Run,
+    run: &RunRecord,
     gains: &[GainCorner],
     stale: &[String],
     corners: &[String],
@@ -520,8 +473,10 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     println!("read {} predicted figures from {}", prediction.figures.len(), paths.prediction.display());
     let values = read_values(&paths.values)?;
     println!("read {} measured values from {}", values.figures.len(), paths.values.display());
-    let run = read_run(&paths.run)?;
+    let run = datasheet::read_run(&paths.run)?;
     let listed = read_pending(&paths.pending)?;
+    let limits = datasheet::read_limits(&paths.limits)?;
+    let measured = datasheet::read_measured(&paths.values)?;
 
     // gather corners, demanding gain at each
     let mut corners = corners_of(&values);
@@ -572,13 +527,23 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
         }
     }
 
-    // write the table
+    // build the datasheet and the model
+    let delay = datasheet::worst_delay(&paths.values, &measured)?;
+    let model = datasheet::verilog(&run, &paths.run, &paths.values, &delay)?;
+    let inputs =
+        datasheet::Inputs { run: &paths.run, values: &paths.values, limits: &paths.limits, verilog: &paths.verilog };
+    let sheet = datasheet::datasheet(&inputs, &run, &limits, &measured, &delay, &commit_note())?;
+
+    // write the table, the datasheet and the model
     let text = write_report(paths, &prediction, &values, &run, &gains, &stale, &corners)?;
-    if let Some(parent) = paths.out.parent().filter(|parent| !parent.as_os_str().is_empty()) {
-        fs::create_dir_all(parent).map_err(|error| Error::file(parent, error))?;
+    for (path, text) in [(&paths.out, text), (&paths.datasheet, sheet), (&paths.verilog, model)] {
+        if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+            fs::create_dir_all(parent).map_err(|error| Error::file(parent, error))?;
+        }
+        fs::write(path, text).map_err(|error| Error::file(path, error))?;
+        println!("wrote {}", path.display());
     }
-    fs::write(&paths.out, text).map_err(|error| Error::file(&paths.out, error))?;
-    println!("wrote {}", paths.out.display());
+    println!("model delay {} ns on both edges, the worst of {}", delay.nanoseconds(), paths.values.display());
 
     // judge the gain check
     let mut problems = Vec::new();

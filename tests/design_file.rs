@@ -12,12 +12,18 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn views(design: &Path, folder: &Path) -> (bool, String) {
+    views_with_symbol(design, folder, &folder.join("comparator.sym"))
+}
+
+fn views_with_symbol(design: &Path, folder: &Path, symbol: &Path) -> (bool, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
         .arg("views")
         .arg("--design")
         .arg(design)
         .arg("--netlist")
         .arg(folder.join("comparator.spice"))
+        .arg("--symbol")
+        .arg(symbol)
         .arg("--gds")
         .arg(folder.join("comparator.gds"))
         .arg("--lef")
@@ -62,7 +68,19 @@ fn committed_design_writes_every_view() {
     let folder = scratch("committed");
     let (passed, message) = views(Path::new("design/comparator.toml"), &folder);
     assert!(passed, "the committed design must build: {message}");
-    for name in ["comparator.spice", "comparator.gds", "comparator.lef"] {
+    for name in ["comparator.spice", "comparator.sym", "comparator.gds", "comparator.lef"] {
         assert!(folder.join(name).exists(), "{name} is missing");
     }
+}
+
+#[test]
+fn symbol_not_named_after_the_cell_is_refused() {
+    let folder = scratch("symbol_name");
+    let symbol = folder.join("other.sym");
+    let (passed, message) = views_with_symbol(Path::new("design/comparator.toml"), &folder, &symbol);
+    println!("error printed: {message}");
+    assert!(!passed, "xschem would call the subcircuit other, so the symbol must be named comparator.sym");
+    assert!(message.contains("comparator.sym"), "the error must name the file the symbol needs");
+    let written: Vec<_> = fs::read_dir(&folder).unwrap().collect();
+    assert!(written.is_empty(), "nothing may be written, found {written:?}");
 }

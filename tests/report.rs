@@ -37,6 +37,10 @@ fn report(prediction: &Path, values: &Path, pending: &Path, folder: &Path) -> Ou
         .arg(pending)
         .arg("--out")
         .arg(&out)
+        .arg("--verilog")
+        .arg(folder.join("comparator.v"))
+        .arg("--datasheet")
+        .arg(folder.join("datasheet.md"))
         .output()
         .expect("the jolly-pair binary runs");
     let outcome = Outcome {

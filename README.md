@@ -16,6 +16,12 @@ This builds the tool, writes the views from the design value and runs `signoff r
 make test
 ```
 
+The Rust tests include the Icarus testbench of the Verilog model, run on a model written from a small excerpt of a sign-off run. After `make report` you check the written model against the run itself with:
+
+```
+make verilog-test
+```
+
 CI runs `.ci/run`, which installs what it uses, rebuilds every view from source, runs the tests, runs the whole sign-off and prints `signoff/pending`.
 
 ## What you need
@@ -25,6 +31,8 @@ CI runs `.ci/run`, which installs what it uses, rebuilds every view from source,
 | `signoff` | the project's sign-off: kit DRC, LVS, extraction, the LEF check and the benches over corners and mismatch |
 | Rust (cargo) | the `jolly-pair` tool |
 | ngspice 45 with the kit's OSDI models | every bench |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the testbench of the Verilog model |
+| xschem 3.4 | netlists `tests/cases/comparator_symbol_test.sch` with the symbol in `make test` |
 | KLayout 0.30, Magic 8.3, Netgen 1.5 | run by `signoff` |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | models and rule decks |
 
@@ -34,28 +42,32 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 
 | Path | Contents |
 |---|---|
-| `src/` | the tool: design value, netlist writer, MOS drawer, placement and routing, GDS and LEF writers |
+| `src/` | the tool: design value, netlist and xschem symbol writers, MOS drawer, placement and routing, GDS and LEF writers |
 | `design/comparator.toml` | the design value, written by `make size` |
 | `design/prediction.csv` | the sizer's predicted figures of that design at every corner |
 | `cells/comparator.spice` | the netlist, written by `make views` |
+| `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; `tests/cases/comparator_symbol_test.sch` stands in for the monitor that will place it |
+| `cells/comparator.v` | the behavioural Verilog model with the worst measured delay, written by `make report` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff` |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlist |
 | `tests/faults/` | the planted faults, each a patch of the design value that a fault run applies to a copy |
 | `fit/` | the fitted device summary and pair mismatch coefficients, written by `make fit` |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `sim/hand_sizing/` | the decks behind the hand-calculated first sizes |
-| `doc/` | the hand sizing note, the design review table, the fault runs and the Monte Carlo report |
+| `doc/` | the hand sizing note, the design review table, the fault runs, the Monte Carlo report and the datasheet (`doc/datasheet.md`, written by `make report`) |
+| `tests/verilog/` | the Icarus testbench of the Verilog model, run by `scripts/verilog_test.sh` |
 
 ## Make targets
 
 | Target | Does |
 |---|---|
 | `size` | searches the sizing grid with the fitted tables and writes `design/comparator.toml` and `design/prediction.csv` (needs `make fit`) |
-| `hand` | writes the hand-calculated first design and its netlist to `build/hand/`, for comparison |
-| `views` | writes the netlist, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
+| `hand` | writes the hand-calculated first design, its netlist and its symbol to `build/hand/`, for comparison |
+| `views` | writes the netlist, the xschem symbol `cells/comparator.sym`, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
 | `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/` |
 | `signoff` | `make views`, then the whole sign-off |
-| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
+| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure, the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` from the run's `report.json` and `values.csv`, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
+| `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay of the run's `values.csv` |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
 | `check-layout` | `make views`, then the project's own layout checks on `build/gds/comparator.gds` |
@@ -114,4 +126,4 @@ Each prints what it found and the worst figure, and exits non-zero on a violatio
 
 The circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design.
 
-Never edit `cells/comparator.spice`, `lef/comparator.lef`, `design/comparator.toml` or `design/prediction.csv` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
+Never edit `cells/comparator.spice`, `cells/comparator.sym`, `lef/comparator.lef`, `design/comparator.toml` or `design/prediction.csv` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
