@@ -4,6 +4,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod common;
+use common::{reversed, table_row};
+
 const RUN: &str = "tests/cases/report_run.json";
 const PENDING_NONE: &str = "tests/cases/report_pending_none";
 const PENDING_TT: &str = "tests/cases/report_pending_tt";
@@ -63,26 +66,6 @@ fn gain_prediction(folder: &Path, gain: f64) -> PathBuf {
     );
     fs::write(&path, text).unwrap();
     path
-}
-
-// Copy a CSV with its data rows in reverse order
-fn reversed(source: &str, folder: &Path) -> PathBuf {
-    let text = fs::read_to_string(source).unwrap();
-    let lines: Vec<&str> = text.lines().collect();
-    let header = lines.iter().position(|line| line.starts_with("row,")).unwrap();
-    let mut out: Vec<&str> = lines[..=header].to_vec();
-    out.extend(lines[header + 1..].iter().rev());
-    let path = folder.join(Path::new(source).file_name().unwrap());
-    fs::write(&path, out.join("\n") + "\n").unwrap();
-    path
-}
-
-fn table_row(text: &str, start: &str) -> Vec<String> {
-    let line = text
-        .lines()
-        .find(|line| line.starts_with(start))
-        .unwrap_or_else(|| panic!("no table row starts with '{start}'"));
-    line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect()
 }
 
 fn assert_refused(outcome: &Outcome, named: &str) {
