@@ -22,7 +22,7 @@ The Rust tests include the Icarus testbench of the Verilog model, run on a model
 make verilog-test
 ```
 
-CI runs `.ci/run`, which installs what it uses, rebuilds every view from source, runs the tests, runs the whole sign-off and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, rebuilds every view from source, runs the tests and the layout checks, runs the whole sign-off, writes the report, runs the Verilog test and prints `signoff/pending`.
 
 ## What you need
 
