@@ -385,24 +385,32 @@ fn offset(design: &Comparator, devices: &Devices, op: &OperatingPoint) -> Result
     Ok((mean, sigma))
 }
 
-// Worst-of-30 CMRR from the tail impedance, the load's current mismatch and the pair's gds mismatch.
+// Worst-of-30 offset change a volt of common mode from the pair's own mismatch. The kit draws its
+// length mismatch once an instance and the extracted netlist holds one instance a finger, so the
+// term falls with the root of the fingers a side and with the square of the length, not with area.
+pub fn pair_common_mode(a_cm_pair_ppm_um2: f64, length_um: f64, fingers: u32, follow: f64) -> f64 {
+    WORST_OF_30 * a_cm_pair_ppm_um2 * 1e-6 / (length_um * length_um) / (fingers as f64).sqrt() * follow
+}
+
+// Worst-of-30 CMRR from the tail impedance, the load's current mismatch and the pair's common-mode mismatch.
 fn cmrr(design: &Comparator, devices: &Devices, op: &OperatingPoint, tail_resistance: f64) -> Result<f64, Error> {
     let pair = wide(design, "M1")?;
     let load = wide(design, "M3")?;
     let n = devices.mismatch.get(Device::HvNmos)?;
     let p = devices.mismatch.get(Device::HvPmos)?;
     let load_area = (load.width * load.length).sqrt();
-    let pair_area = (pair.width * pair.length).sqrt();
     let load_beta = p.a_beta_pair_pct_um / 100.0 / load_area;
     let load_vt = p.a_vt_pair_mv_um * 1e-3 / load_area * op.load.gm_id;
     let current_mismatch = WORST_OF_30 * (load_beta * load_beta + load_vt * load_vt).sqrt();
 
-    // Take the pair's gds mismatch as its current-factor mismatch, for want of a fitted figure.
-    let gds_mismatch = WORST_OF_30 * n.a_beta_pair_pct_um / 100.0 / pair_area;
+    // The fit steps the shared source, and the common source follows the inputs by gm/(gm + gmb + gds).
+    let group = design.group("M1").ok_or_else(|| Error("the design has no group M1".into()))?;
+    let fingers = group.count * design.unit_of(group).ng;
+    let follow = op.pair.gm_id / (op.pair.gm_id + op.pair.gmb_id + op.pair.gds_id);
+    let pair_mismatch = pair_common_mode(n.a_cm_pair_ppm_um2, pair.length, fingers, follow);
+
     let early = op.iss * tail_resistance;
-    let reciprocal = current_mismatch / (op.pair.gm_id * early)
-        + gds_mismatch * op.pair.gds_id / op.pair.gm_id
-        + 1.0 / (gain_first(op) * op.load.gm_id * early);
+    let reciprocal = current_mismatch / (op.pair.gm_id * early) + pair_mismatch + 1.0 / (gain_first(op) * op.load.gm_id * early);
     decibels(1.0 / reciprocal)
 }
 

@@ -4,14 +4,20 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
+use std::collections::BTreeMap;
+
 use jolly_pair::devices::mismatch::{
-    farthest_area, fit_plan, largest_offset, pair_deck, read_pairs, standard_deviation, through_origin, AreaSpread,
-    Device, DeviceFit, Geometry, MismatchFit, MismatchTable, PairSample, Plan, Transistor,
+    common_mode_deck, farthest_area, farthest_length, fit_plan, largest_offset, pair_deck, read_common_mode,
+    read_pairs, standard_deviation, through_origin, AreaSpread, Device, DeviceFit, Geometry, LengthSpread,
+    MismatchFit, MismatchTable, PairSample, Plan, Transistor,
 };
-use jolly_pair::spice::runner::{Deck, Runner};
+use jolly_pair::spice::runner::{Deck, Outcome, Runner};
 
 // per-device threshold figures of the kit, mV um
 const KIT_A_VT: [(Device, f64); 2] = [(Device::HvNmos, 7.0), (Device::HvPmos, 4.5)];
+
+// the kit's length spread of one instance, nm, which does not scale with area
+const KIT_SIGMA_L_NM: f64 = 3.0;
 
 // n UT in weak inversion at 27 C, with n about 1.4
 const WEAK_SLOPE_VOLTS: f64 = 0.036;
@@ -82,7 +88,55 @@ fn pair_threshold_coefficient_is_root_two_times_the_kit_figure() {
         let fitted = fits.iter().find(|fit| fit.fit.device == device).unwrap().fit;
         assert!((written.a_vt_pair_mv_um - fitted.a_vt_pair_mv_um).abs() < 1e-3);
         assert!((written.a_beta_pair_pct_um - fitted.a_beta_pair_pct_um).abs() < 1e-4);
+        assert!((written.a_cm_pair_ppm_um2 - fitted.a_cm_pair_ppm_um2).abs() < 1e-2);
+        println!("{}: A_cm,pair {:.2} ppm um2 written and read back", device.name(), written.a_cm_pair_ppm_um2);
     }
+}
+
+// The common-mode spread of 100 single-finger pairs at L = 0.6 um against a second simulation
+// without mismatch, in which one side of a pair is 3 nm longer. With the kit's 3 nm a finger, the
+// pair difference spreads by root two times that, times the offset change a nanometre. 100 pairs
+// give the spread to about 7 % (one standard error), so a bound of 20 % still rejects the
+// single-finger figure (29 % low) and twice the spread.
+#[test]
+fn common_mode_spread_agrees_with_a_longer_side_at_one_length() {
+    let runner = runner("common_mode");
+    let plan = Plan::standard();
+    let (device, l_um) = (Device::HvNmos, 0.6);
+    let decks: Vec<Deck> =
+        (0..10).map(|deck| common_mode_deck(device, l_um, plan.common_mode_seed(0, 0, deck), 10)).collect();
+    let mut changes = Vec::new();
+    for outcome in runner.run_all(&decks) {
+        changes.extend(read_common_mode(&outcome.unwrap(), device, 10).unwrap());
+    }
+    let spread = LengthSpread::new(l_um, changes);
+
+    // lengthen one side of the first pair on the typical models
+    let deck = common_mode_deck(device, l_um, 1, 2);
+    let text = deck
+        .text
+        .replace("mos_tt_mismatch", "mos_tt")
+        .replace("xb1 db1 g s 0 sg13_hv_nmos w=5u l=0.6u", "xb1 db1 g s 0 sg13_hv_nmos w=5u l=0.603u");
+    assert_ne!(text, deck.text, "the deck must hold the side to lengthen");
+    let longer = runner.run(&Deck { name: "common_mode_longer".into(), text, ..deck }).unwrap();
+    let moved = read_common_mode(&longer, device, 2).unwrap();
+    let (per_nm, even) = (moved[0] / 3.0, moved[1]);
+    let expected = 2f64.sqrt() * KIT_SIGMA_L_NM * per_nm.abs();
+    let ratio = spread.sigma_ppm / expected;
+    println!(
+        "{} {} um: sigma {:.1} ppm from {} pairs, a 3 nm longer side {:.2} ppm a nm, so {:.1} ppm expected ({:+.1} %); equal sides {:.3} ppm",
+        device.name(),
+        l_um,
+        spread.sigma_ppm,
+        spread.changes_ppm.len(),
+        per_nm,
+        expected,
+        100.0 * (ratio - 1.0),
+        even
+    );
+    assert_eq!(spread.changes_ppm.len(), 100);
+    assert!(even.abs() < 0.1, "two equal sides must not move");
+    assert!((ratio - 1.0).abs() < 0.20, "{:.1} % away", 100.0 * (ratio - 1.0));
 }
 
 // The weak-inversion VGS moves by nUT dbeta/beta with the current factor, which the square-law
@@ -175,6 +229,32 @@ fn pure_gate_shift_reads_back_as_threshold() {
     }
 }
 
+fn gates(values: &[(&str, f64)]) -> Outcome {
+    let values: BTreeMap<String, Vec<f64>> = values.iter().map(|(name, value)| (name.to_string(), vec![*value])).collect();
+    Outcome { name: "gates".into(), folder: PathBuf::from("build/gates_case"), values }
+}
+
+// The b side needs 0.1 mV more gate at the low source and 0.05 mV less at the high one, so
+// |VGS| of a less that of b rises by 0.15 mV over the 0.5 V step: +300 ppm for NMOS. A PMOS
+// gate sits below its source, so the same gate voltages read as -300 ppm.
+#[test]
+fn common_mode_change_by_hand_and_missing_gate_refused() {
+    let full = [("low_a1", 0.9), ("low_b1", 0.9001), ("high_a1", 1.4), ("high_b1", 1.39995)];
+    let nmos = read_common_mode(&gates(&full), Device::HvNmos, 1).unwrap()[0];
+    let pmos = read_common_mode(&gates(&full), Device::HvPmos, 1).unwrap()[0];
+    println!("by hand: NMOS {nmos:.3} ppm, PMOS {pmos:.3} ppm");
+    assert!((nmos - 300.0).abs() < 1e-6 && (pmos + 300.0).abs() < 1e-6);
+
+    // leave out each gate in turn
+    for missing in 0..full.len() {
+        let values: Vec<(&str, f64)> =
+            full.iter().enumerate().filter(|(index, _)| *index != missing).map(|(_, value)| *value).collect();
+        let error = read_common_mode(&gates(&values), Device::HvNmos, 1).unwrap_err();
+        println!("{} missing, refused: {error}", full[missing].0);
+        assert!(error.0.contains("build/gates_case") && error.0.contains(full[missing].0));
+    }
+}
+
 #[test]
 fn missing_or_garbled_table_is_refused() {
     let missing = scratch("missing").join("mismatch.csv");
@@ -185,18 +265,24 @@ fn missing_or_garbled_table_is_refused() {
 
     // write each broken form
     let notice = "# Generated by `jolly-pair fit` (src/devices/mismatch.rs)\n";
-    let header = "device,a_vt_pair_mv_um,a_beta_pair_pct_um,samples,areas\n";
-    let good = "sg13_hv_nmos,10.4,0.90,200,3\n";
+    let header = "device,a_vt_pair_mv_um,a_beta_pair_pct_um,a_cm_pair_ppm_um2,samples,areas\n";
+    let good = "sg13_hv_nmos,10.4,0.90,120.0,200,3\n";
     let cases = [
         ("no_notice", format!("{header}{good}")),
-        ("wrong_header", format!("{notice}device,a_vt,a_beta,samples,areas\n{good}")),
+        ("wrong_header", format!("{notice}device,a_vt,a_beta,a_cm,samples,areas\n{good}")),
+        (
+            "without_common_mode",
+            format!("{notice}device,a_vt_pair_mv_um,a_beta_pair_pct_um,samples,areas\nsg13_hv_nmos,10.4,0.90,200,3\n"),
+        ),
         ("no_rows", format!("{notice}{header}")),
-        ("short_row", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,200\n")),
-        ("unit_in_field", format!("{notice}{header}sg13_hv_nmos,10.4 mV,0.90,200,3\n")),
-        ("negative", format!("{notice}{header}sg13_hv_nmos,-10.4,0.90,200,3\n")),
-        ("not_finite", format!("{notice}{header}sg13_hv_nmos,nan,0.90,200,3\n")),
-        ("zero_samples", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,0,3\n")),
-        ("unknown_device", format!("{notice}{header}sg13_lv_nmos,10.4,0.90,200,3\n")),
+        ("short_row", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,120.0,200\n")),
+        ("unit_in_field", format!("{notice}{header}sg13_hv_nmos,10.4 mV,0.90,120.0,200,3\n")),
+        ("negative", format!("{notice}{header}sg13_hv_nmos,-10.4,0.90,120.0,200,3\n")),
+        ("common_mode_negative", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,-120.0,200,3\n")),
+        ("common_mode_zero", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,0,200,3\n")),
+        ("not_finite", format!("{notice}{header}sg13_hv_nmos,nan,0.90,120.0,200,3\n")),
+        ("zero_samples", format!("{notice}{header}sg13_hv_nmos,10.4,0.90,120.0,0,3\n")),
+        ("unknown_device", format!("{notice}{header}sg13_lv_nmos,10.4,0.90,120.0,200,3\n")),
         ("twice", format!("{notice}{header}{good}{good}")),
     ];
     let folder = scratch("garbled");
@@ -251,8 +337,31 @@ fn picks_do_not_depend_on_order() {
         assert_eq!(largest.pair, 2);
         samples.reverse();
     }
+    // common-mode lengths at 114, 122 and 112 ppm um2 against a fit of 116, so 0.85 um lies farthest
+    let mut lengths = vec![length(0.6, 114.0), length(0.85, 122.0), length(1.0, 112.0)];
+    for order in ["forward", "reversed"] {
+        let farthest = farthest_length(&lengths, 116.0).unwrap();
+        println!("{order}: farthest common-mode length {} um", farthest.l_um);
+        assert_eq!(farthest.l_um, 0.85);
+        lengths.reverse();
+    }
+
+    // the same with the farthest below the fit
+    let mut lengths = vec![length(0.6, 104.0), length(0.85, 118.0), length(1.0, 115.0)];
+    for order in ["forward", "reversed"] {
+        let farthest = farthest_length(&lengths, 116.0).unwrap();
+        println!("{order}: farthest common-mode length {} um", farthest.l_um);
+        assert_eq!(farthest.l_um, 0.6);
+        lengths.reverse();
+    }
     assert!(farthest_area(&[], 10.0).is_none());
+    assert!(farthest_length(&[], 116.0).is_none());
     assert!(largest_offset(&[]).is_none());
+}
+
+// a length whose spread gives the coefficient asked for
+fn length(l_um: f64, a_cm: f64) -> LengthSpread {
+    LengthSpread { l_um, changes_ppm: Vec::new(), sigma_ppm: a_cm / (l_um * l_um) }
 }
 
 #[test]
@@ -263,10 +372,13 @@ fn fit_through_the_origin_and_spread() {
 
     // fit three areas that follow the area law exactly
     let spreads = vec![spread(2.0, 4.95), spread(5.0, 1.98), spread(10.0, 0.99)];
-    let fit = MismatchFit::from_spreads(Device::HvNmos, &spreads);
-    println!("exact areas fit to {:.4} mV um", fit.a_vt_pair_mv_um);
+    let lengths = vec![length(0.6, 116.0), length(0.85, 116.0), length(1.0, 116.0)];
+    let fit = MismatchFit::from_spreads(Device::HvNmos, &spreads, &lengths);
+    println!("exact areas fit to {:.4} mV um, exact lengths to {:.4} ppm um2", fit.a_vt_pair_mv_um, fit.a_cm_pair_ppm_um2);
     assert!((fit.a_vt_pair_mv_um - 9.9).abs() < 1e-9);
     assert!((fit.sigma_vt_mv(Geometry { w_um: 40.0, l_um: 0.85 }) - 9.9 / 34f64.sqrt()).abs() < 1e-9);
+    assert!((fit.a_cm_pair_ppm_um2 - 116.0).abs() < 1e-9);
+    assert!((fit.sigma_cm_ppm(0.5) - 464.0).abs() < 1e-9, "half the length, four times the spread");
 }
 
 #[test]
@@ -276,6 +388,9 @@ fn every_deck_has_its_own_seed() {
     for device in 0..plan.devices.len() {
         for geometry in 0..plan.geometries.len() {
             seeds.extend((0..plan.decks_per_area).map(|deck| plan.seed(device, geometry, deck)));
+        }
+        for length in 0..plan.lengths_um.len() {
+            seeds.extend((0..plan.decks_per_area).map(|deck| plan.common_mode_seed(device, length, deck)));
         }
     }
     let count = seeds.len();

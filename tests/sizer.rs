@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 
 use jolly_pair::comparator::Comparator;
-use jolly_pair::sizer::{self, better, pick, window_holds, Devices, Kept, Limits};
+use jolly_pair::sizer::{self, better, pair_common_mode, pick, window_holds, Corner, Devices, Kept, Limits, WORST_OF_30};
 use jolly_pair::spice;
 use jolly_pair::spice::runner::{Deck, Runner};
 
@@ -92,4 +92,63 @@ fn operating_point_agrees_with_ngspice() {
         println!("{name}: sizer {predicted:.4} V, ngspice {simulated:.4} V");
         assert!((predicted - simulated).abs() < 0.005, "{name} within 5 mV");
     }
+}
+
+// 120 ppm um2 at L = 0.6 um is 333.3 ppm for a pair of single fingers; 16 fingers a side take a
+// quarter of that, 0.8 of the source step reaches the pair, and the worst of 30 is 2.4 times it.
+#[test]
+fn pair_common_mode_term_by_hand() {
+    let term = pair_common_mode(120.0, 0.6, 16, 0.8);
+    println!("120 ppm um2, L 0.6 um, 16 fingers, follow 0.8: {:.4e} a volt", term);
+    assert_eq!(WORST_OF_30, 2.4);
+    assert!((term - 1.6e-4).abs() < 1e-12);
+
+    // a quarter of the fingers doubles the term, and half the length makes it four times
+    assert!((pair_common_mode(120.0, 0.6, 4, 0.8) - 3.2e-4).abs() < 1e-12);
+    assert!((pair_common_mode(120.0, 0.3, 16, 0.8) - 6.4e-4).abs() < 1e-12);
+}
+
+// Copy the fitted table with the NMOS common-mode figure replaced.
+fn table_with_common_mode(folder: &Path, a_cm: f64) -> std::path::PathBuf {
+    let text = fs::read_to_string("fit/mismatch.csv").expect("run make fit first: fit/mismatch.csv is missing");
+    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let row = lines.iter_mut().find(|line| line.starts_with("sg13_hv_nmos,")).expect("the table has an NMOS row");
+    let mut fields: Vec<String> = row.split(',').map(str::to_string).collect();
+    assert_eq!(fields.len(), 6, "the table has the common-mode column");
+    fields[3] = format!("{a_cm}");
+    *row = fields.join(",");
+    let path = folder.join(format!("mismatch_{a_cm}.csv"));
+    fs::write(&path, lines.join("\n") + "\n").unwrap();
+    path
+}
+
+// Each step of the NMOS figure must add the same amount to 1/CMRR and lower the CMRR, never raise
+// it. The worst end of the range can change between steps, and the follow differs by well under 1 %
+// between the ends. With the design's 16 fingers a side the amount is the term with a follow
+// between 0.7 and 0.9; counting 4 instances a side instead would double it and fall outside.
+#[test]
+fn cmrr_falls_by_the_pair_term_as_the_common_mode_figure_rises() {
+    let limits = Limits::read(Path::new(LIMITS)).unwrap();
+    let corner = limits.corners.iter().find(|corner| corner.process == "tt").unwrap().clone();
+    let hot = Corner { temp_c: limits.supply_at.1, ..corner.clone() };
+    let design = Comparator::load(Path::new("design/comparator.toml")).unwrap();
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("sizer_common_mode");
+    fs::create_dir_all(&folder).unwrap();
+
+    // predict at three figures
+    let mut reciprocals = Vec::new();
+    for a_cm in [100.0, 200.0, 300.0] {
+        let table = table_with_common_mode(&folder, a_cm);
+        let devices = Devices::load(Path::new("build/fit"), &table, &[corner.clone(), hot.clone()])
+            .expect("run make fit first: the sizer's tables are in build/fit");
+        let prediction = sizer::predict(&design, &devices, &limits, &corner).unwrap();
+        println!("A_cm,pair {a_cm} ppm um2: worst-of-30 CMRR {:.3} dB at tt", prediction.cmrr_db);
+        reciprocals.push(10f64.powf(-prediction.cmrr_db / 20.0));
+    }
+    let (first, second) = (reciprocals[1] - reciprocals[0], reciprocals[2] - reciprocals[1]);
+    let bare = pair_common_mode(100.0, 0.6, 16, 1.0);
+    println!("1/CMRR rises by {first:.4e} and {second:.4e}, {:.3} of the term without follow", first / bare);
+    assert!(first > 0.0 && second > 0.0, "a larger figure must lower the CMRR");
+    assert!((first - second).abs() < 1e-2 * first, "the term adds in proportion");
+    assert!(first / bare > 0.7 && first / bare < 0.9);
 }

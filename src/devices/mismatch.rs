@@ -7,7 +7,7 @@ use crate::spice::runner::{Deck, Outcome, Runner};
 use crate::Error;
 
 pub const GENERATOR: &str = "src/devices/mismatch.rs";
-pub const HEADER: &str = "device,a_vt_pair_mv_um,a_beta_pair_pct_um,samples,areas";
+pub const HEADER: &str = "device,a_vt_pair_mv_um,a_beta_pair_pct_um,a_cm_pair_ppm_um2,samples,areas";
 
 const SUPPLY: f64 = 3.3;
 const DRAIN_SOURCE: f64 = 1.65;
@@ -16,6 +16,19 @@ const WEAK_STEP: f64 = 0.001;
 
 // weak-inversion check current for a square device
 pub const WEAK_CURRENT: f64 = 10e-9;
+
+// Common-mode pairs are single fingers at the tables' width, near the input pair's current density.
+pub const CM_WIDTH_UM: f64 = 5.0;
+pub const CM_CURRENT_PER_UM: f64 = 10e-9;
+
+// The shared source moves over the input pair's common source across the input range, while the
+// drains stay at the load diode's level, so VSB rises and VDS falls by the same step.
+pub const CM_SOURCE: [f64; 2] = [0.3, 0.8];
+pub const CM_DRAIN: f64 = 2.1;
+
+// Gate-source window and step of the sweeps that find each gate voltage at the current.
+const CM_WINDOW: [f64; 2] = [0.2, 1.2];
+const CM_STEP: f64 = 0.001;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Device {
@@ -75,16 +88,20 @@ impl Geometry {
 pub struct Plan {
     pub devices: Vec<Device>,
     pub geometries: Vec<Geometry>,
+    pub lengths_um: Vec<f64>,
     pub decks_per_area: u32,
     pub pairs_per_deck: usize,
 }
 
 impl Plan {
     // Square devices from 4 um2 to 100 um2 bracket the load unit (5 um2) and the pair unit (34 um2).
+    // The common-mode lengths are the pair lengths of the sizing grid, where the kit's length
+    // mismatch moves the offset with the common mode.
     pub fn standard() -> Plan {
         Plan {
             devices: Device::ALL.to_vec(),
             geometries: [2.0, 5.0, 10.0].iter().map(|&side| Geometry { w_um: side, l_um: side }).collect(),
+            lengths_um: vec![0.6, 0.85, 1.0],
             decks_per_area: 20,
             pairs_per_deck: 10,
         }
@@ -101,9 +118,18 @@ impl Plan {
         1000 * block + deck + 1
     }
 
+    // The common-mode runs take the blocks after every area's.
+    pub fn common_mode_seed(&self, device: usize, length: usize, deck: u32) -> u32 {
+        let block = (self.devices.len() * self.geometries.len() + device * self.lengths_um.len() + length) as u32;
+        1000 * block + deck + 1
+    }
+
     fn check(&self) -> Result<(), Error> {
         if self.devices.is_empty() || self.geometries.is_empty() || self.pairs_per_deck == 0 {
             return Err(Error("the mismatch plan holds no device, area or pair".into()));
+        }
+        if self.lengths_um.is_empty() || self.lengths_um.iter().any(|length| !(length.is_finite() && *length > 0.0)) {
+            return Err(Error(format!("the mismatch plan needs common-mode lengths above zero, not {:?}", self.lengths_um)));
         }
         if self.decks_per_area == 0 || self.decks_per_area > 1000 {
             return Err(Error(format!("the mismatch plan needs 1 to 1000 decks an area, not {}", self.decks_per_area)));
@@ -190,6 +216,95 @@ pub fn pair_deck(device: Device, geometry: Geometry, seed: u32, pairs: usize) ->
 
     let expect: Vec<&str> = expect.iter().map(String::as_str).collect();
     Deck::new(&deck_name(device, geometry, seed), &text, &expect)
+}
+
+pub fn common_mode_deck_name(device: Device, l_um: f64, seed: u32) -> String {
+    format!("common_mode_{}_{}x{}_seed{seed}", device.name(), CM_WIDTH_UM, l_um)
+}
+
+pub fn common_mode_deck(device: Device, l_um: f64, seed: u32, pairs: usize) -> Deck {
+    let geometry = Geometry { w_um: CM_WIDTH_UM, l_um };
+    let mut text = format!("{} pairs at {} over the common-mode range, seed {seed}\n", device.name(), geometry.label());
+
+    // models and seed
+    text.push_str(&format!(".option seed={seed}\n"));
+    text.push_str(".lib cornerMOShv.lib mos_tt_mismatch\n.temp 27\n\n");
+
+    // supplies
+    let (body, sources, drain) = match device {
+        Device::HvNmos => ("0", CM_SOURCE, CM_DRAIN),
+        Device::HvPmos => {
+            text.push_str(&format!("vdd top 0 dc {}\n", number(SUPPLY)));
+            ("top", CM_SOURCE.map(|source| SUPPLY - source), SUPPLY - CM_DRAIN)
+        }
+    };
+    let gate = |source: f64, vgs: f64| match device {
+        Device::HvNmos => source + vgs,
+        Device::HvPmos => source - vgs,
+    };
+    text.push_str(&format!("vs s 0 dc {}\nvg g 0 dc {}\n\n", number(sources[0]), number(gate(sources[0], CM_WINDOW[0]))));
+
+    // add pairs at a shared source and gate, with their own drain sources
+    text.push_str("* device pairs\n");
+    let sides = ["a", "b"];
+    for pair in 1..=pairs {
+        for side in sides {
+            text.push_str(&format!("vd{side}{pair} d{side}{pair} 0 dc {}\n", number(drain)));
+            text.push_str(&format!(
+                "x{side}{pair} d{side}{pair} g s {body} {} w={}u l={}u ng=1\n",
+                device.name(),
+                geometry.w_um,
+                geometry.l_um
+            ));
+        }
+    }
+
+    // Find each gate voltage at the current on the log of the current, which is nearly straight
+    // in the gate voltage, so that the interpolation between sweep points adds well under 1 uV.
+    let sign = match device {
+        Device::HvNmos => "-",
+        Device::HvPmos => "",
+    };
+    let level = (CM_CURRENT_PER_UM * CM_WIDTH_UM).ln();
+    let step = match device {
+        Device::HvNmos => CM_STEP,
+        Device::HvPmos => -CM_STEP,
+    };
+    let mut expect = Vec::new();
+    text.push_str("\n.control\n");
+    for (point, &source) in ["low", "high"].iter().zip(&sources) {
+        let (start, stop) = (gate(source, CM_WINDOW[0]), gate(source, CM_WINDOW[1]));
+        text.push_str(&format!("* gate voltages with the source at {}\nalter vs dc={}\n", number(source), number(source)));
+        text.push_str(&format!("dc vg {} {} {step}\n", number(start), number(stop)));
+        for pair in 1..=pairs {
+            for side in sides {
+                text.push_str(&format!("let log_{side}{pair} = ln({sign}i(vd{side}{pair}))\n"));
+                text.push_str(&format!("meas dc {point}_{side}{pair} when log_{side}{pair}={level:.6}\n"));
+                expect.push(format!("{point}_{side}{pair}"));
+            }
+        }
+    }
+    text.push_str(".endc\n.end\n");
+
+    let expect: Vec<&str> = expect.iter().map(String::as_str).collect();
+    Deck::new(&common_mode_deck_name(device, l_um, seed), &text, &expect)
+}
+
+// Offset change of each pair, |VGS| of a less that of b, in ppm a volt of source step.
+pub fn read_common_mode(outcome: &Outcome, device: Device, pairs: usize) -> Result<Vec<f64>, Error> {
+    let polarity = match device {
+        Device::HvNmos => 1.0,
+        Device::HvPmos => -1.0,
+    };
+    let step = CM_SOURCE[1] - CM_SOURCE[0];
+    (1..=pairs)
+        .map(|pair| {
+            let gate = |point: &str, side: &str| outcome.value(&format!("{point}_{side}{pair}"));
+            let low = gate("low", "a")? - gate("low", "b")?;
+            let high = gate("high", "a")? - gate("high", "b")?;
+            Ok(polarity * (high - low) / step * 1e6)
+        })
+        .collect()
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -295,6 +410,32 @@ impl AreaSpread {
     }
 }
 
+#[derive(Debug, Clone)]
+pub struct LengthSpread {
+    pub l_um: f64,
+    pub changes_ppm: Vec<f64>,
+    pub sigma_ppm: f64,
+}
+
+impl LengthSpread {
+    pub fn new(l_um: f64, changes_ppm: Vec<f64>) -> LengthSpread {
+        LengthSpread { l_um, sigma_ppm: standard_deviation(&changes_ppm), changes_ppm }
+    }
+
+    pub fn a_cm(&self) -> f64 {
+        self.sigma_ppm * self.l_um * self.l_um
+    }
+}
+
+// length farthest from the fit, relatively
+pub fn farthest_length(spreads: &[LengthSpread], a_cm: f64) -> Option<&LengthSpread> {
+    let distance = |spread: &LengthSpread| (spread.a_cm() / a_cm - 1.0).abs();
+    spreads.iter().fold(None, |worst: Option<&LengthSpread>, spread| match worst {
+        Some(worst) if distance(worst) >= distance(spread) => Some(worst),
+        _ => Some(spread),
+    })
+}
+
 // area farthest from the fit, relatively
 pub fn farthest_area(spreads: &[AreaSpread], a_vt: f64) -> Option<&AreaSpread> {
     let distance = |spread: &AreaSpread| (spread.a_vt() / a_vt - 1.0).abs();
@@ -316,20 +457,27 @@ pub struct MismatchFit {
     pub device: Device,
     pub a_vt_pair_mv_um: f64,
     pub a_beta_pair_pct_um: f64,
+    pub a_cm_pair_ppm_um2: f64,
     pub samples: usize,
     pub areas: usize,
 }
 
 impl MismatchFit {
-    pub fn from_spreads(device: Device, spreads: &[AreaSpread]) -> MismatchFit {
+    // Fit the common-mode figure against 1/L^2 rather than area, because the kit draws its length
+    // mismatch once an instance with the same spread at every size. The NMOS figure follows that
+    // law from 0.6 um to 1 um within a few percent, while the PMOS one falls faster.
+    pub fn from_spreads(device: Device, spreads: &[AreaSpread], lengths: &[LengthSpread]) -> MismatchFit {
         let inverse_root = |spread: &AreaSpread| 1.0 / spread.geometry.root_area();
         let vt: Vec<(f64, f64)> = spreads.iter().map(|spread| (inverse_root(spread), spread.sigma_vt_mv)).collect();
         let beta: Vec<(f64, f64)> = spreads.iter().map(|spread| (inverse_root(spread), spread.sigma_beta_pct)).collect();
+        let cm: Vec<(f64, f64)> = lengths.iter().map(|spread| (spread.l_um.powi(-2), spread.sigma_ppm)).collect();
+        let counts = spreads.iter().map(|spread| spread.samples.len()).chain(lengths.iter().map(|spread| spread.changes_ppm.len()));
         MismatchFit {
             device,
             a_vt_pair_mv_um: through_origin(&vt),
             a_beta_pair_pct_um: through_origin(&beta),
-            samples: spreads.iter().map(|spread| spread.samples.len()).min().unwrap_or(0),
+            a_cm_pair_ppm_um2: through_origin(&cm),
+            samples: counts.min().unwrap_or(0),
             areas: spreads.len(),
         }
     }
@@ -342,12 +490,18 @@ impl MismatchFit {
         self.a_beta_pair_pct_um / geometry.root_area()
     }
 
+    // offset change of a pair of single fingers, ppm a volt of source step
+    pub fn sigma_cm_ppm(&self, l_um: f64) -> f64 {
+        self.a_cm_pair_ppm_um2 / (l_um * l_um)
+    }
+
     fn row(&self) -> String {
         format!(
-            "{},{:.3},{:.4},{},{}",
+            "{},{:.3},{:.4},{:.2},{},{}",
             self.device.name(),
             self.a_vt_pair_mv_um,
             self.a_beta_pair_pct_um,
+            self.a_cm_pair_ppm_um2,
             self.samples,
             self.areas
         )
@@ -358,6 +512,7 @@ impl MismatchFit {
 pub struct DeviceFit {
     pub fit: MismatchFit,
     pub spreads: Vec<AreaSpread>,
+    pub lengths: Vec<LengthSpread>,
 }
 
 pub fn measure(runner: &Runner, plan: &Plan) -> Result<Vec<DeviceFit>, Error> {
@@ -390,13 +545,39 @@ pub fn measure(runner: &Runner, plan: &Plan) -> Result<Vec<DeviceFit>, Error> {
             spreads.push(spread);
         }
 
-        // fit against the inverse root area
-        let fit = MismatchFit::from_spreads(device, &spreads);
+        // run one common-mode length's decks
+        let mut lengths = Vec::new();
+        for (length_index, &l_um) in plan.lengths_um.iter().enumerate() {
+            let seeds: Vec<u32> =
+                (0..plan.decks_per_area).map(|deck| plan.common_mode_seed(device_index, length_index, deck)).collect();
+            let decks: Vec<Deck> =
+                seeds.iter().map(|&seed| common_mode_deck(device, l_um, seed, plan.pairs_per_deck)).collect();
+            let mut changes = Vec::new();
+            for outcome in runner.run_all(&decks) {
+                changes.extend(read_common_mode(&outcome?, device, plan.pairs_per_deck)?);
+            }
+
+            let spread = LengthSpread::new(l_um, changes);
+            println!(
+                "mismatch {} {} common mode: {} pairs (seeds {} to {}), sigma {:.1} ppm a volt of source",
+                device.name(),
+                Geometry { w_um: CM_WIDTH_UM, l_um }.label(),
+                spread.changes_ppm.len(),
+                seeds[0],
+                seeds[seeds.len() - 1],
+                spread.sigma_ppm
+            );
+            lengths.push(spread);
+        }
+
+        // fit against the inverse root area and the inverse square length
+        let fit = MismatchFit::from_spreads(device, &spreads, &lengths);
         println!(
-            "mismatch {}: A_VT,pair {:.3} mV um, A_beta,pair {:.4} % um",
+            "mismatch {}: A_VT,pair {:.3} mV um, A_beta,pair {:.4} % um, A_cm,pair {:.2} ppm um2",
             device.name(),
             fit.a_vt_pair_mv_um,
-            fit.a_beta_pair_pct_um
+            fit.a_beta_pair_pct_um,
+            fit.a_cm_pair_ppm_um2
         );
         if let Some(spread) = farthest_area(&spreads, fit.a_vt_pair_mv_um) {
             println!(
@@ -406,7 +587,15 @@ pub fn measure(runner: &Runner, plan: &Plan) -> Result<Vec<DeviceFit>, Error> {
                 spread.a_vt()
             );
         }
-        fits.push(DeviceFit { fit, spreads });
+        if let Some(spread) = farthest_length(&lengths, fit.a_cm_pair_ppm_um2) {
+            println!(
+                "mismatch {}: L {} um lies farthest from the common-mode fit, at {:.2} ppm um2",
+                device.name(),
+                spread.l_um,
+                spread.a_cm()
+            );
+        }
+        fits.push(DeviceFit { fit, spreads, lengths });
     }
     Ok(fits)
 }
@@ -436,9 +625,10 @@ pub fn fit_plan(runner: &Runner, plan: &Plan, out: &Path) -> Result<Vec<DeviceFi
 pub fn fit(runner: &Runner, out: &Path) -> Result<(), Error> {
     let plan = Plan::standard();
     println!(
-        "mismatch: {} devices, {} areas, {} pairs an area in {} decks",
+        "mismatch: {} devices, {} areas and {} common-mode lengths, {} pairs each in {} decks",
         plan.devices.len(),
         plan.geometries.len(),
+        plan.lengths_um.len(),
         plan.samples_per_area(),
         plan.decks_per_area
     );
@@ -472,8 +662,8 @@ impl MismatchTable {
         let mut fits: Vec<MismatchFit> = Vec::new();
         for (line, row) in lines.filter(|(_, row)| !row.is_empty()) {
             let fields: Vec<&str> = row.split(',').map(str::trim).collect();
-            if fields.len() != 5 {
-                return Err(refuse(line, &format!("expected 5 fields, found {}", fields.len())));
+            if fields.len() != 6 {
+                return Err(refuse(line, &format!("expected 6 fields, found {}", fields.len())));
             }
             let device = Device::from_name(fields[0]).ok_or_else(|| refuse(line, &format!("unknown device {:?}", fields[0])))?;
             if fits.iter().any(|fit| fit.device == device) {
@@ -491,8 +681,9 @@ impl MismatchTable {
                 device,
                 a_vt_pair_mv_um: coefficient(1)?,
                 a_beta_pair_pct_um: coefficient(2)?,
-                samples: count(3)?,
-                areas: count(4)?,
+                a_cm_pair_ppm_um2: coefficient(3)?,
+                samples: count(4)?,
+                areas: count(5)?,
             });
         }
         if fits.is_empty() {
