@@ -19,7 +19,7 @@ The ports are listed in the order of the netlist and the Verilog model.
 
 ## Sign-off run
 
-Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is OPEN, so every item that failed is listed as pending and the block is not signed off. The check that did not pass is faults (open). It read the netlist `cells/comparator.spice` with the SHA-256 `910f10ab6aa259c83b446a6475e3cb139f5a4d54a3940e92df137f5dfb8b29b2`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit a139ad0 with a clean tree.
+Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is OPEN, so every item that failed is listed as pending and the block is not signed off. The check that did not pass is faults (open). It read the netlist `cells/comparator.spice` with the SHA-256 `910f10ab6aa259c83b446a6475e3cb139f5a4d54a3940e92df137f5dfb8b29b2`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit f136aad with a clean tree.
 
 ## Corners
 
