@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: hand size views fit signoff report mc500 crossings test lock clean
+.PHONY: hand size views fit signoff report mc500 crossings ibias-ends test lock clean
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -64,6 +64,17 @@ crossings: views
 		"signoff sim signoff/crossings.toml supply gain cmrr offset delay --corner CROSSINGS --out build/crossings" "supply gain cmrr offset delay" \
 		"Supply current at 3.6 V and 125 C, ibias included" "Open-loop DC gain" "CMRR over vcm 0.9 V to 1.5 V, every mismatch sample" \
 		"Input offset, mean and 3 sigma" "Delay at 10 mV overdrive into 1 pF, worse edge" \
+		"CMRR, stretch" "Input offset at 3 sigma, stretch"
+
+# The ibias study runs the gain, CMRR and offset benches at each CI corner with 150 nA and 250 nA, outside CI.
+IBIAS_ENDS := tt_3v3_27_150n,tt_3v3_27_250n,ss_2v7_m40_150n,ss_2v7_m40_250n,ff_3v6_125_150n,ff_3v6_125_250n
+ibias-ends: views
+	signoff sim signoff/ibias_ends.toml gain cmrr offset --corner $(IBIAS_ENDS) --out build/ibias_ends > build/ibias_ends.log
+	mv build/ibias_ends.log build/ibias_ends/sim.log
+	scripts/sim_report.sh build/ibias_ends doc/ibias_ends.md "Comparator at the ends of the ibias range" \
+		"The gain, CMRR and offset benches ran on the extracted netlist at each CI corner with ibias at 150 nA and at 250 nA (signoff/ibias_ends.toml), with the rows' own vcm values and samples. The rows are judged at these settings although the specification sets them at 200 nA, so this run shows margin and is not a sign-off." \
+		"signoff sim signoff/ibias_ends.toml gain cmrr offset --corner IBIAS_ENDS --out build/ibias_ends" "gain cmrr offset" \
+		"Open-loop DC gain" "CMRR over vcm 0.9 V to 1.5 V, every mismatch sample" "Input offset, mean and 3 sigma" \
 		"CMRR, stretch" "Input offset at 3 sigma, stretch"
 
 # The own layout checks all run, so one failure does not hide the others.
