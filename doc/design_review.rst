@@ -86,7 +86,7 @@ Second review
      - The tail window is a sum and can hide one tail device in triode
      - The two drain-source voltages add up to the common-source voltage, so their sum says nothing of the split between MT and MTC.
      - MT and MTC must each stay at least 25 mV above saturation at every corner and crossing, and their sum at least 50 mV.
-     - Fixed. The sizer holds each device at 25 mV and the sum at 50 mV (``sizer::window_holds``), tested in ``tests/sizer.rs``. The sizer checks this at 200 nA of ibias. ``sim/tail_window/run.sh`` on the sized netlist (schematic level, commit 4fd5a32) confirms 25.7 mV as the least MTC margin at 200 nA (ss, 2.7 V, -40 C, vcm 0.9 V). At the ends of the ibias range the split narrows: MT falls to 14.8 mV at 150 nA (fs, 2.7 V, 125 C, vcm 0.9 V) and MTC to 10.8 mV at 250 nA (ss, 2.7 V, -40 C, vcm 0.9 V). Both stay above saturation, but under 25 mV, so this is still open for the ibias ends.
+     - Fixed. The sizer holds each device at 25 mV and the sum at 50 mV (``sizer::window_holds``), tested in ``tests/sizer.rs``. The sizer checks this at 200 nA of ibias. ``sim/tail_window/run.sh`` on the sized netlist (schematic level, commit 4fd5a32) confirms 25.7 mV as the least MTC margin at 200 nA (ss, 2.7 V, -40 C, vcm 0.9 V). At the ends of the ibias range the split narrows: MT falls to 14.8 mV at 150 nA (fs, 2.7 V, 125 C, vcm 0.9 V) and MTC to 10.8 mV at 250 nA (ss, 2.7 V, -40 C, vcm 0.9 V). Both stay above saturation, but under 25 mV, so this is still open for the ibias ends. ``make ibias-ends`` (commit 67e665a, ``doc/ibias_ends.md``) shows what the narrower split costs on the extracted netlist. The worst CMRR sample is 75.35 dB at 150 nA and 76.63 dB at 250 nA, against 76.04 dB at 200 nA. At 250 nA, ss and -40 C it is 76.73 dB. Gain and offset hold as well, so the narrow split does not show in any row.
    * - 9.3
      - The fast-ramp row can pass while ok never falls
      - With about 0.6 to 1 uA into 1 pF, ok falls at under 1 V/us, slower than a 1 V/us supply, so ok follows vdd down. A bench that counts crossings of a fixed 1.65 V still sees two changes.

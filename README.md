@@ -72,6 +72,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay of the run's `values.csv` |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
+| `ibias-ends` | the gain, CMRR and offset benches at each CI corner with ibias at 150 nA and 250 nA (`signoff/ibias_ends.toml`) through `signoff sim`, and `doc/ibias_ends.md` (not part of CI) |
 | `check-layout` | `make views`, then the project's own layout checks on `build/gds/comparator.gds` |
 | `test` | the Rust tests and the layout checks' own tests |
 | `lock` | `signoff lock`, which compares the locked files with their copies here |
