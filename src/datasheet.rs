@@ -5,6 +5,7 @@ use std::fs;
 use std::path::Path;
 
 use jolly_pair::comparator::PORTS;
+use jolly_pair::limits::{Row, Specification};
 use serde_json::Value;
 use jolly_pair::Error;
 
@@ -96,144 +97,6 @@ pub fn read_run(path: &Path) -> Result<RunRecord, Error> {
     })
 }
 
-struct SpecRow {
-    name: String,
-    about: String,
-    unit: String,
-    figure: String,
-    min: Option<f64>,
-    max: Option<f64>,
-    stretch: bool,
-    at: Vec<(String, Vec<f64>)>,
-    samples: Option<i64>,
-    statistic: Option<String>,
-    corners: Option<Vec<String>>,
-}
-
-struct CornerRow {
-    name: String,
-    process: String,
-    vdd: f64,
-    temp: f64,
-    params: Vec<(String, f64)>,
-}
-
-pub struct Limits {
-    corners: Vec<CornerRow>,
-    rows: Vec<SpecRow>,
-}
-
-fn toml_number(value: &toml::Value) -> Option<f64> {
-    value.as_float().or_else(|| value.as_integer().map(|integer| integer as f64))
-}
-
-// Read the corners and rows of the locked limits
-pub fn read_limits(path: &Path) -> Result<Limits, Error> {
-    let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
-    let value: toml::Value = text.parse().map_err(|error| Error::file(path, error))?;
-    let refuse = |what: String| Error::file(path, what);
-
-    // read the corners
-    let mut corners = Vec::new();
-    for corner in
-        value.get("corner").and_then(|corners| corners.as_array()).ok_or_else(|| refuse("has no [[corner]]".into()))?
-    {
-        let name =
-            corner.get("name").and_then(|name| name.as_str()).ok_or_else(|| refuse("a corner has no name".into()))?;
-        let field = |key: &str| corner.get(key).ok_or_else(|| refuse(format!("corner {name} lacks {key}")));
-        let number = |key: &str| {
-            toml_number(field(key)?).ok_or_else(|| refuse(format!("corner {name}'s {key} is not a number")))
-        };
-        let mut params = Vec::new();
-        if let Some(table) = corner.get("params") {
-            let table = table.as_table().ok_or_else(|| refuse(format!("corner {name}'s params is not a table")))?;
-            for (key, value) in table {
-                let value =
-                    toml_number(value).ok_or_else(|| refuse(format!("corner {name}'s {key} is not a number")))?;
-                params.push((key.clone(), value));
-            }
-        }
-        corners.push(CornerRow {
-            name: name.to_string(),
-            process: field("process")?
-                .as_str()
-                .ok_or_else(|| refuse(format!("corner {name}'s process is not text")))?
-                .to_string(),
-            vdd: number("vdd")?,
-            temp: number("temp")?,
-            params,
-        });
-    }
-
-    // read the rows
-    let mut rows = Vec::new();
-    for row in value.get("spec").and_then(|rows| rows.as_array()).ok_or_else(|| refuse("has no [[spec]]".into()))? {
-        let name = row.get("name").and_then(|name| name.as_str()).ok_or_else(|| refuse("a row has no name".into()))?;
-        let text = |key: &str| -> Result<String, Error> {
-            row.get(key)
-                .and_then(|value| value.as_str())
-                .map(str::to_string)
-                .ok_or_else(|| refuse(format!("row {name} has no {key} text")))
-        };
-        let bound = |key: &str| -> Result<Option<f64>, Error> {
-            row.get(key)
-                .map(|value| toml_number(value).ok_or_else(|| refuse(format!("row {name}'s {key} is not a number"))))
-                .transpose()
-        };
-        let mut at = Vec::new();
-        if let Some(table) = row.get("at") {
-            let table = table.as_table().ok_or_else(|| refuse(format!("row {name}'s at is not a table")))?;
-            for (key, value) in table {
-                let values = match value {
-                    toml::Value::Array(items) => items.iter().map(toml_number).collect::<Option<Vec<f64>>>(),
-                    single => toml_number(single).map(|value| vec![value]),
-                };
-                at.push((
-                    key.clone(),
-                    values.ok_or_else(|| refuse(format!("row {name}'s at.{key} holds a non-number")))?,
-                ));
-            }
-        }
-        let corners = match row.get("corners") {
-            Some(list) => Some(
-                list.as_array()
-                    .and_then(|items| {
-                        items.iter().map(|item| item.as_str().map(str::to_string)).collect::<Option<Vec<_>>>()
-                    })
-                    .ok_or_else(|| refuse(format!("row {name}'s corners is not a list of names")))?,
-            ),
-            None => None,
-        };
-        let spec = SpecRow {
-            name: name.to_string(),
-            about: text("about")?,
-            unit: text("unit")?,
-            figure: text("figure")?,
-            min: bound("min")?,
-            max: bound("max")?,
-            stretch: row
-                .get("stretch")
-                .map(|value| {
-                    value.as_bool().ok_or_else(|| refuse(format!("row {name}'s stretch is not true or false")))
-                })
-                .transpose()?
-                .unwrap_or(false),
-            at,
-            samples: row
-                .get("samples")
-                .map(|value| value.as_integer().ok_or_else(|| refuse(format!("row {name}'s samples is not a count"))))
-                .transpose()?,
-            statistic: row.get("statistic").map(|_| text("statistic")).transpose()?,
-            corners,
-        };
-        if spec.min.is_none() && spec.max.is_none() {
-            return Err(refuse(format!("row {name} has neither min nor max")));
-        }
-        rows.push(spec);
-    }
-    Ok(Limits { corners, rows })
-}
-
 pub struct Measured {
     row: String,
     place: String,
@@ -263,14 +126,14 @@ pub fn read_measured(path: &Path) -> Result<Vec<Measured>, Error> {
 }
 
 // Least distance to the nearer limit, negative when outside
-fn margin(row: &SpecRow, value: f64) -> f64 {
+fn margin(row: &Row, value: f64) -> f64 {
     let above = row.min.map(|min| value - min).unwrap_or(f64::INFINITY);
     let below = row.max.map(|max| max - value).unwrap_or(f64::INFINITY);
     above.min(below)
 }
 
 // Pick the value nearest to failing, whatever the file order
-fn worst<'a>(row: &SpecRow, values: &[&'a Measured]) -> Option<&'a Measured> {
+fn worst<'a>(row: &Row, values: &[&'a Measured]) -> Option<&'a Measured> {
     values.iter().copied().min_by(|first, second| {
         margin(row, first.value)
             .total_cmp(&margin(row, second.value))
@@ -313,7 +176,7 @@ fn setting(key: &str, values: &[f64]) -> String {
     format!("{key} {list}{unit}")
 }
 
-fn limit_text(row: &SpecRow) -> String {
+fn limit_text(row: &Row) -> String {
     match (row.min, row.max) {
         (Some(min), Some(max)) => format!("at least {}, at most {}", plain(min), plain(max)),
         (Some(min), None) => format!("at least {}", plain(min)),
@@ -322,7 +185,7 @@ fn limit_text(row: &SpecRow) -> String {
     }
 }
 
-fn condition_text(row: &SpecRow, limits: &Limits) -> Result<String, String> {
+fn condition_text(row: &Row, limits: &Specification) -> Result<String, String> {
     let mut parts: Vec<String> = row.at.iter().map(|(key, values)| setting(key, values)).collect();
     if let Some(samples) = row.samples {
         parts.push(match row.statistic.as_deref() {
@@ -504,7 +367,7 @@ pub struct Inputs<'a> {
 pub fn datasheet(
     paths: &Inputs,
     run: &RunRecord,
-    limits: &Limits,
+    limits: &Specification,
     measured: &[Measured],
     delay: &Delay,
     written_on: &str,

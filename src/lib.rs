@@ -3,6 +3,7 @@
 pub mod comparator;
 pub mod devices;
 pub mod layout;
+pub mod limits;
 pub mod pool;
 pub mod sizer;
 pub mod spice;

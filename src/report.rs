@@ -475,7 +475,7 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     println!("read {} measured values from {}", values.figures.len(), paths.values.display());
     let run = datasheet::read_run(&paths.run)?;
     let listed = read_pending(&paths.pending)?;
-    let limits = datasheet::read_limits(&paths.limits)?;
+    let limits = jolly_pair::limits::read(&paths.limits)?;
     let measured = datasheet::read_measured(&paths.values)?;
 
     // gather corners, demanding gain at each

@@ -2,13 +2,13 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::fs;
 use std::path::Path;
 
 use crate::comparator::{Comparator, Group, Kind, Unit};
 use crate::devices::mismatch::{Device, MismatchTable};
 use crate::devices::table::{Point, Table};
 use crate::layout;
+use crate::limits;
 use crate::theory;
 use crate::Error;
 
@@ -56,68 +56,49 @@ pub struct Limits {
     pub supply_at: (f64, i32, f64),
 }
 
-fn number(value: &toml::Value) -> Option<f64> {
-    value.as_float().or_else(|| value.as_integer().map(|integer| integer as f64))
-}
-
-fn numbers(value: Option<&toml::Value>) -> Option<Vec<f64>> {
-    match value? {
-        toml::Value::Array(items) => items.iter().map(number).collect(),
-        single => number(single).map(|value| vec![value]),
-    }
-}
-
 impl Limits {
     pub fn read(path: &Path) -> Result<Limits, Error> {
-        let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
-        let value: toml::Value = text.parse().map_err(|error| Error::file(path, error))?;
+        let specification = limits::read(path)?;
         let refuse = |what: &str| Error::file(path, what.to_string());
 
-        // read the corners
+        // take the corners with their settings
         let mut corners = Vec::new();
-        for corner in value.get("corner").and_then(|corners| corners.as_array()).ok_or_else(|| refuse("has no [[corner]]"))? {
-            let field = |name: &str| corner.get(name).ok_or_else(|| refuse(&format!("a corner lacks {name}")));
-            let params = field("params")?;
-            let param = |name: &str| {
-                params.get(name).and_then(number).ok_or_else(|| refuse(&format!("a corner's params lack {name}")))
+        for corner in &specification.corners {
+            let param = |key: &str| {
+                corner.param(key).ok_or_else(|| refuse(&format!("corner {}'s params lack {key}", corner.name)))
             };
+            if corner.temp.fract() != 0.0 {
+                return Err(refuse(&format!("corner {}'s temp is not a whole number", corner.name)));
+            }
             corners.push(Corner {
-                name: field("name")?.as_str().ok_or_else(|| refuse("a corner name is not text"))?.to_string(),
-                process: field("process")?.as_str().ok_or_else(|| refuse("a process is not text"))?.to_string(),
-                vdd: number(field("vdd")?).ok_or_else(|| refuse("a corner's vdd is not a number"))?,
-                temp_c: field("temp")?.as_integer().ok_or_else(|| refuse("a corner's temp is not a whole number"))? as i32,
+                name: corner.name.clone(),
+                process: corner.process.clone(),
+                vdd: corner.vdd,
+                temp_c: corner.temp as i32,
                 vcm: param("vcm")?,
                 ibias: param("ibias")?,
                 cload: param("cload")?,
             });
         }
 
-        // read the binding rows
-        let rows = value.get("spec").and_then(|rows| rows.as_array()).ok_or_else(|| refuse("has no [[spec]]"))?;
-        let row = |name: &str| {
-            rows.iter()
-                .find(|row| row.get("name").and_then(|value| value.as_str()) == Some(name))
-                .ok_or_else(|| refuse(&format!("has no row {name}")))
-        };
-        let bound = |name: &str, key: &str| {
-            row(name)?.get(key).and_then(number).ok_or_else(|| refuse(&format!("row {name} has no {key}")))
-        };
+        // take the binding rows
+        let row = |name: &str| specification.row(name).ok_or_else(|| refuse(&format!("has no row {name}")));
+        let min = |name: &str| row(name)?.min.ok_or_else(|| refuse(&format!("row {name} has no min")));
+        let max = |name: &str| row(name)?.max.ok_or_else(|| refuse(&format!("row {name} has no max")));
         let at = |name: &str, key: &str| -> Result<Vec<f64>, Error> {
-            numbers(row(name)?.get("at").and_then(|at| at.get(key))).ok_or_else(|| refuse(&format!("row {name} has no at.{key}")))
+            row(name)?.values_at(key).map(<[f64]>::to_vec).ok_or_else(|| refuse(&format!("row {name} has no at.{key}")))
         };
         let supply = at("supply", "vdd")?;
         let supply_temp = at("supply", "temp")?;
         let supply_ibias = at("supply", "ibias")?;
-        let offset_min = bound("offset", "min")?;
-        let offset_max = bound("offset", "max")?;
         Ok(Limits {
             corners,
-            gain_min_db: bound("gain", "min")?,
-            cmrr_min_db: bound("cmrr", "min")?,
-            offset_max_mv: offset_max.min(-offset_min),
-            supply_max_ua: bound("supply", "max")?,
-            delay_max_us: bound("delay", "max")?,
-            area_max_um2: bound("area", "max")?,
+            gain_min_db: min("gain")?,
+            cmrr_min_db: min("cmrr")?,
+            offset_max_mv: max("offset")?.min(-min("offset")?),
+            supply_max_ua: max("supply")?,
+            delay_max_us: max("delay")?,
+            area_max_um2: max("area")?,
             gain_vcm: at("gain", "vcm")?,
             offset_vcm: at("offset", "vcm")?,
             delay_vcm: at("delay", "vcm")?,
