@@ -145,6 +145,29 @@ fn number(value: f64) -> String {
     format!("{value:.4}")
 }
 
+// sides of every pair
+const SIDES: [&str; 2] = ["a", "b"];
+
+fn models(seed: u32) -> String {
+    format!(".option seed={seed}\n.lib cornerMOShv.lib mos_tt_mismatch\n.temp 27\n\n")
+}
+
+fn pair_cards(device: Device, geometry: Geometry, pairs: usize, source: &str, body: &str, drain: f64) -> String {
+    let mut text = String::from("* device pairs\n");
+    for pair in 1..=pairs {
+        for side in SIDES {
+            text.push_str(&format!("vd{side}{pair} d{side}{pair} 0 dc {}\n", number(drain)));
+            text.push_str(&format!(
+                "x{side}{pair} d{side}{pair} g {source} {body} {} w={}u l={}u ng=1\n",
+                device.name(),
+                geometry.w_um,
+                geometry.l_um
+            ));
+        }
+    }
+    text
+}
+
 pub fn deck_name(device: Device, geometry: Geometry, seed: u32) -> String {
     format!("mismatch_{}_{}x{}_seed{seed}", device.name(), geometry.w_um, geometry.l_um)
 }
@@ -153,8 +176,7 @@ pub fn pair_deck(device: Device, geometry: Geometry, seed: u32, pairs: usize) ->
     let mut text = format!("{} pairs at {}, seed {seed}\n", device.name(), geometry.label());
 
     // models and seed
-    text.push_str(&format!(".option seed={seed}\n"));
-    text.push_str(".lib cornerMOShv.lib mos_tt_mismatch\n.temp 27\n\n");
+    text.push_str(&models(seed));
 
     // supplies
     let (source, drain) = match device {
@@ -167,19 +189,7 @@ pub fn pair_deck(device: Device, geometry: Geometry, seed: u32, pairs: usize) ->
     text.push_str(&format!("vg g 0 dc {}\n\n", number(device.gate_node(device.strong_vgs()[0]))));
 
     // add pairs with their own drain sources
-    text.push_str("* device pairs\n");
-    let sides = ["a", "b"];
-    for pair in 1..=pairs {
-        for side in sides {
-            text.push_str(&format!("vd{side}{pair} d{side}{pair} 0 dc {}\n", number(drain)));
-            text.push_str(&format!(
-                "x{side}{pair} d{side}{pair} g {source} {source} {} w={}u l={}u ng=1\n",
-                device.name(),
-                geometry.w_um,
-                geometry.l_um
-            ));
-        }
-    }
+    text.push_str(&pair_cards(device, geometry, pairs, source, source, drain));
 
     // print the strong-inversion currents
     let sign = match device {
@@ -191,7 +201,7 @@ pub fn pair_deck(device: Device, geometry: Geometry, seed: u32, pairs: usize) ->
     for (point, vgs) in ["low", "high"].iter().zip(device.strong_vgs()) {
         text.push_str(&format!("* strong inversion at VGS {vgs} V\nalter vg dc={}\nop\n", number(device.gate_node(vgs))));
         for pair in 1..=pairs {
-            for side in sides {
+            for side in SIDES {
                 let name = format!("{point}_{side}{pair}");
                 text.push_str(&format!("let {name} = {sign}i(vd{side}{pair})\nprint {name}\n"));
                 expect.push(name);
@@ -205,7 +215,7 @@ pub fn pair_deck(device: Device, geometry: Geometry, seed: u32, pairs: usize) ->
     let step = if stop > start { WEAK_STEP } else { -WEAK_STEP };
     text.push_str(&format!("* gate voltage at {current:.3e} A\ndc vg {} {} {step}\n", number(start), number(stop)));
     for pair in 1..=pairs {
-        for side in sides {
+        for side in SIDES {
             let name = format!("weak_{side}{pair}");
             text.push_str(&format!("let current_{side}{pair} = {sign}i(vd{side}{pair})\n"));
             text.push_str(&format!("meas dc {name} when current_{side}{pair}={current:.4e}\n"));
@@ -227,8 +237,7 @@ pub fn common_mode_deck(device: Device, l_um: f64, seed: u32, pairs: usize) -> D
     let mut text = format!("{} pairs at {} over the common-mode range, seed {seed}\n", device.name(), geometry.label());
 
     // models and seed
-    text.push_str(&format!(".option seed={seed}\n"));
-    text.push_str(".lib cornerMOShv.lib mos_tt_mismatch\n.temp 27\n\n");
+    text.push_str(&models(seed));
 
     // supplies
     let (body, sources, drain) = match device {
@@ -245,19 +254,7 @@ pub fn common_mode_deck(device: Device, l_um: f64, seed: u32, pairs: usize) -> D
     text.push_str(&format!("vs s 0 dc {}\nvg g 0 dc {}\n\n", number(sources[0]), number(gate(sources[0], CM_WINDOW[0]))));
 
     // add pairs at a shared source and gate, with their own drain sources
-    text.push_str("* device pairs\n");
-    let sides = ["a", "b"];
-    for pair in 1..=pairs {
-        for side in sides {
-            text.push_str(&format!("vd{side}{pair} d{side}{pair} 0 dc {}\n", number(drain)));
-            text.push_str(&format!(
-                "x{side}{pair} d{side}{pair} g s {body} {} w={}u l={}u ng=1\n",
-                device.name(),
-                geometry.w_um,
-                geometry.l_um
-            ));
-        }
-    }
+    text.push_str(&pair_cards(device, geometry, pairs, "s", body, drain));
 
     // Find each gate voltage at the current on the log of the current, which is nearly straight
     // in the gate voltage, so that the interpolation between sweep points adds well under 1 uV.
@@ -277,7 +274,7 @@ pub fn common_mode_deck(device: Device, l_um: f64, seed: u32, pairs: usize) -> D
         text.push_str(&format!("* gate voltages with the source at {}\nalter vs dc={}\n", number(source), number(source)));
         text.push_str(&format!("dc vg {} {} {step}\n", number(start), number(stop)));
         for pair in 1..=pairs {
-            for side in sides {
+            for side in SIDES {
                 text.push_str(&format!("let log_{side}{pair} = ln({sign}i(vd{side}{pair}))\n"));
                 text.push_str(&format!("meas dc {point}_{side}{pair} when log_{side}{pair}={level:.6}\n"));
                 expect.push(format!("{point}_{side}{pair}"));
