@@ -98,10 +98,10 @@ pub fn read_run(path: &Path) -> Result<RunRecord, Error> {
 }
 
 pub struct Measured {
-    row: String,
-    place: String,
-    value: f64,
-    unit: String,
+    pub row: String,
+    pub place: String,
+    pub value: f64,
+    pub unit: String,
     netlist: String,
 }
 

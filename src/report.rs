@@ -7,7 +7,7 @@ use std::process::Command;
 
 use jolly_pair::Error;
 
-use crate::datasheet::{self, RunRecord};
+use crate::datasheet::{self, Measured, RunRecord};
 
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
 pub(crate) const VALUES_HEADER: &str = "row,where,value,unit,netlist";
@@ -164,27 +164,22 @@ fn read_prediction(path: &Path) -> Result<Table, Error> {
     Ok(Table { figures, note })
 }
 
-fn read_values(path: &Path) -> Result<Table, Error> {
-    let (rows, _) = read_rows(path, VALUES_HEADER)?;
-    let mut figures = Vec::new();
-    for (number, fields) in rows {
-        let value = parse_value(&fields[2]).map_err(|cause| Error::file(path, format!("line {number}: {cause}")))?;
-
-        // take the corner from the front of the place
-        let place = fields[1].trim();
-        let (corner, condition) = place.split_once(' ').unwrap_or((place, ""));
-        if fields[0].trim().is_empty() || corner.is_empty() {
-            return Err(Error::file(path, format!("line {number}: row or place is empty")));
-        }
-        figures.push(Figure {
-            row: fields[0].trim().to_string(),
-            corner: corner.to_string(),
-            condition: condition.trim().to_string(),
-            value,
-            unit: fields[3].trim().to_string(),
-        });
-    }
-    Ok(Table { figures, note: None })
+// Split each measured place into its corner and condition
+fn values_table(measured: &[Measured]) -> Table {
+    let figures = measured
+        .iter()
+        .map(|value| {
+            let (corner, condition) = value.place.split_once(' ').unwrap_or((value.place.as_str(), ""));
+            Figure {
+                row: value.row.clone(),
+                corner: corner.to_string(),
+                condition: condition.trim().to_string(),
+                value: value.value,
+                unit: value.unit.clone(),
+            }
+        })
+        .collect();
+    Table { figures, note: None }
 }
 
 fn measured_kind(row: &str) -> bool {
@@ -471,12 +466,12 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     // read every input before writing
     let prediction = read_prediction(&paths.prediction)?;
     println!("read {} predicted figures from {}", prediction.figures.len(), paths.prediction.display());
-    let values = read_values(&paths.values)?;
+    let measured = datasheet::read_measured(&paths.values)?;
+    let values = values_table(&measured);
     println!("read {} measured values from {}", values.figures.len(), paths.values.display());
     let run = datasheet::read_run(&paths.run)?;
     let listed = read_pending(&paths.pending)?;
     let limits = jolly_pair::limits::read(&paths.limits)?;
-    let measured = datasheet::read_measured(&paths.values)?;
 
     // gather corners, demanding gain at each
     let mut corners = corners_of(&values);
