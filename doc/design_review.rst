@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The comparator plan was reviewed before any design work, and a second review of the plan filed three more cases. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
+The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
 
 First review
 ------------
@@ -17,7 +17,7 @@ First review
      - Fix
      - Covered by
    * - 1
-     - The servo held out at the common mode
+     - The servo pinned out to the common mode
      - blocker
      - An inductor from out to inn forces out to equal vcm at DC, so out moves 0.6 V between the two CMRR points and the bench reads 1/A plus or minus 1/CMRR. An ideal amplifier of 63 dB gain with no common-mode gain read 63 dB of CMRR, and Example 7-7 read about 13 dB instead of 37.56 dB.
      - A bench-only error amplifier drives inn through the inductor and holds out at vdd/2 at every point. A servo deck prints its figure only when out is within 1 mV of vdd/2.
@@ -91,4 +91,4 @@ Second review
      - The fast-ramp row can pass while ok never falls
      - With about 0.6 to 1 uA into 1 pF, ok falls at under 1 V/us, slower than a 1 V/us supply, so ok follows vdd down. A bench that counts crossings of a fixed 1.65 V still sees two changes.
      - Before its limits are locked, the fast ramp is defined as 0 V to 3.6 V, a hold, a fall to 2.7 V and a hold. ok is counted against the instantaneous vdd/2 and must be low within 5 us of vdd passing the falling threshold.
-     - The monitor is not built yet. The case stands in ``signoff/pending`` as ``jolly-pair:monitor:fast_ramp_collapse``.
+     - The monitor is not built yet. The rule stands in the reason of the row ``jolly-pair:monitor:fast_ramp`` in ``signoff/pending``.

@@ -759,7 +759,7 @@ pub fn prediction_csv(kept: &Kept) -> String {
     text
 }
 
-// Every figure of one design, and the reason for each rejection, for a design chosen by hand.
+// Every figure of one given design value, and the reason for each rejection.
 pub fn explain(design: &Comparator, devices: &Devices, limits: &Limits) -> Result<String, Error> {
     let mut text = String::new();
     for corner in &limits.corners {

@@ -98,7 +98,7 @@ fn fixture_writes_the_datasheet_and_the_model() {
         .collect();
     assert_eq!(listed, PORTS);
 
-    // check each row against the fixture by hand
+    // check each row against the figures of the fixture
     for (about, worst, place, status) in [
         ("| Open-loop DC gain |", "77.300", "ss_2v7_m40 vcm=1.5", "met"),
         ("| CMRR over vcm", "76.041", "tt_3v3_27 sample 16", "met"),

@@ -238,11 +238,11 @@ fn gates(values: &[(&str, f64)]) -> Outcome {
 // |VGS| of a less that of b rises by 0.15 mV over the 0.5 V step: +300 ppm for NMOS. A PMOS
 // gate sits below its source, so the same gate voltages read as -300 ppm.
 #[test]
-fn common_mode_change_by_hand_and_missing_gate_refused() {
+fn common_mode_change_matches_worked_figure_and_missing_gate_refused() {
     let full = [("low_a1", 0.9), ("low_b1", 0.9001), ("high_a1", 1.4), ("high_b1", 1.39995)];
     let nmos = read_common_mode(&gates(&full), Device::HvNmos, 1).unwrap()[0];
     let pmos = read_common_mode(&gates(&full), Device::HvPmos, 1).unwrap()[0];
-    println!("by hand: NMOS {nmos:.3} ppm, PMOS {pmos:.3} ppm");
+    println!("worked figure +300 / -300 ppm, read: NMOS {nmos:.3} ppm, PMOS {pmos:.3} ppm");
     assert!((nmos - 300.0).abs() < 1e-6 && (pmos + 300.0).abs() < 1e-6);
 
     // leave out each gate in turn

@@ -97,7 +97,7 @@ fn operating_point_agrees_with_ngspice() {
 // 120 ppm um2 at L = 0.6 um is 333.3 ppm for a pair of single fingers; 16 fingers a side take a
 // quarter of that, 0.8 of the source step reaches the pair, and the worst of 30 is 2.4 times it.
 #[test]
-fn pair_common_mode_term_by_hand() {
+fn pair_common_mode_term_matches_worked_figure() {
     let term = pair_common_mode(120.0, 0.6, 16, 0.8);
     println!("120 ppm um2, L 0.6 um, 16 fingers, follow 0.8: {:.4e} a volt", term);
     assert_eq!(WORST_OF_30, 2.4);
