@@ -424,29 +424,26 @@ impl LengthSpread {
     }
 }
 
+// item of greatest distance, the earlier one on a tie
+fn farthest<T>(items: &[T], distance: impl Fn(&T) -> f64) -> Option<&T> {
+    items.iter().fold(None, |worst: Option<&T>, item| match worst {
+        Some(worst) if distance(worst) >= distance(item) => Some(worst),
+        _ => Some(item),
+    })
+}
+
 // length farthest from the fit, relatively
 pub fn farthest_length(spreads: &[LengthSpread], a_cm: f64) -> Option<&LengthSpread> {
-    let distance = |spread: &LengthSpread| (spread.a_cm() / a_cm - 1.0).abs();
-    spreads.iter().fold(None, |worst: Option<&LengthSpread>, spread| match worst {
-        Some(worst) if distance(worst) >= distance(spread) => Some(worst),
-        _ => Some(spread),
-    })
+    farthest(spreads, |spread| (spread.a_cm() / a_cm - 1.0).abs())
 }
 
 // area farthest from the fit, relatively
 pub fn farthest_area(spreads: &[AreaSpread], a_vt: f64) -> Option<&AreaSpread> {
-    let distance = |spread: &AreaSpread| (spread.a_vt() / a_vt - 1.0).abs();
-    spreads.iter().fold(None, |worst: Option<&AreaSpread>, spread| match worst {
-        Some(worst) if distance(worst) >= distance(spread) => Some(worst),
-        _ => Some(spread),
-    })
+    farthest(spreads, |spread| (spread.a_vt() / a_vt - 1.0).abs())
 }
 
 pub fn largest_offset(samples: &[PairSample]) -> Option<&PairSample> {
-    samples.iter().fold(None, |largest: Option<&PairSample>, sample| match largest {
-        Some(largest) if largest.delta_vt().abs() >= sample.delta_vt().abs() => Some(largest),
-        _ => Some(sample),
-    })
+    farthest(samples, |sample| sample.delta_vt().abs())
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
