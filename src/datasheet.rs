@@ -6,13 +6,10 @@ use std::path::Path;
 
 use jolly_pair::comparator::PORTS;
 use jolly_pair::limits::{Row, Specification};
-use serde_json::Value;
 use jolly_pair::Error;
-
-use crate::report::{parse_value, read_rows, VALUES_HEADER};
+use serde_json::Value;
 
 const DELAY_ROW: &str = "delay";
-const LAYOUT_NETLIST: &str = "layout";
 const CELL_FIGURES: [&str; 3] = ["area_um2", "width_um", "height_um"];
 
 pub struct RunRecord {
@@ -23,11 +20,24 @@ pub struct RunRecord {
     inputs: Vec<(String, String)>,
     unsettled: Vec<(String, String)>,
     not_run: Vec<String>,
+    verdicts: Vec<Verdict>,
+}
+
+// signoff's verdict on one row, as its spec check wrote it
+struct Verdict {
+    row: String,
+    stretch: bool,
+    status: String,
+    text: String,
 }
 
 impl RunRecord {
     fn figure(&self, key: &str) -> Option<f64> {
         self.figures.iter().find(|(name, _)| name == key).map(|(_, value)| *value)
+    }
+
+    fn verdict(&self, row: &Row) -> Option<&Verdict> {
+        self.verdicts.iter().find(|verdict| verdict.row == row.name && verdict.stretch == row.stretch)
     }
 }
 
@@ -79,6 +89,31 @@ pub fn read_run(path: &Path) -> Result<RunRecord, Error> {
         None => return Err(refuse("has no top-level \"not_run\" list".into())),
     };
 
+    // take signoff's verdict on each row
+    let spec = object_of("checks")?.get("spec").ok_or_else(|| refuse("has no spec check, so no row was judged".into()))?;
+    let mut verdicts = Vec::new();
+    let items = spec.get("items").and_then(Value::as_array).ok_or_else(|| refuse("the spec check has no items".into()))?;
+    for item in items {
+        let field = |key: &str| {
+            item.get(key).and_then(Value::as_str).ok_or_else(|| refuse(format!("a spec item has no \"{key}\" string")))
+        };
+        verdicts.push(Verdict { row: field("name")?.into(), stretch: false, status: field("status")?.into(), text: field("text")?.into() });
+    }
+
+    // Read each stretch row from its note, because signoff judges a stretch row in a note and not as an item.
+    let notes = spec.get("notes").and_then(Value::as_array).ok_or_else(|| refuse("the spec check has no notes".into()))?;
+    for note in notes {
+        let note = note.as_str().ok_or_else(|| refuse("a spec note is not a string".into()))?;
+        let Some(rest) = note.strip_prefix("stretch row ") else {
+            continue;
+        };
+        let (row, status, text) = rest
+            .split_once(", ")
+            .and_then(|(row, rest)| rest.split_once(": ").map(|(status, text)| (row, status, text)))
+            .ok_or_else(|| refuse(format!("cannot read the spec note '{note}'")))?;
+        verdicts.push(Verdict { row: row.into(), stretch: true, status: status.into(), text: text.into() });
+    }
+
     // check that the name makes a module name
     let name = text_of("name")?;
     if !name.chars().next().is_some_and(|first| first.is_ascii_alphabetic() || first == '_')
@@ -94,52 +129,23 @@ pub fn read_run(path: &Path) -> Result<RunRecord, Error> {
         inputs,
         unsettled,
         not_run,
+        verdicts,
     })
 }
 
-pub struct Measured {
-    pub row: String,
-    pub place: String,
-    pub value: f64,
-    pub unit: String,
-    netlist: String,
+// Read where a row's worst value fell from signoff's text, "VALUE UNIT (LIMIT) at PLACE; N values ..."
+fn place_of(text: &str) -> Option<&str> {
+    let (_, after) = text.split_once(") at ")?;
+    Some(after.split_once("; ").map_or(after, |(place, _)| place))
 }
 
-// Read every value of signoff's values.csv
-pub fn read_measured(path: &Path) -> Result<Vec<Measured>, Error> {
-    let (rows, _) = read_rows(path, VALUES_HEADER)?;
-    let mut measured = Vec::new();
-    for (number, fields) in rows {
-        let value = parse_value(&fields[2]).map_err(|cause| Error::file(path, format!("line {number}: {cause}")))?;
-        if fields[0].trim().is_empty() || fields[1].trim().is_empty() || fields[3].trim().is_empty() {
-            return Err(Error::file(path, format!("line {number}: row, place or unit is empty")));
-        }
-        measured.push(Measured {
-            row: fields[0].trim().to_string(),
-            place: fields[1].trim().to_string(),
-            value,
-            unit: fields[3].trim().to_string(),
-            netlist: fields[4].trim().to_string(),
-        });
-    }
-    Ok(measured)
-}
-
-// Least distance to the nearer limit, negative when outside
-fn margin(row: &Row, value: f64) -> f64 {
-    let above = row.min.map(|min| value - min).unwrap_or(f64::INFINITY);
-    let below = row.max.map(|max| max - value).unwrap_or(f64::INFINITY);
-    above.min(below)
-}
-
-// Pick the value nearest to failing, whatever the file order
-fn worst<'a>(row: &Row, values: &[&'a Measured]) -> Option<&'a Measured> {
-    values.iter().copied().min_by(|first, second| {
-        margin(row, first.value)
-            .total_cmp(&margin(row, second.value))
-            .then_with(|| first.place.cmp(&second.place))
-            .then_with(|| first.value.total_cmp(&second.value))
-    })
+fn status_of(verdict: &Verdict) -> String {
+    let word = match verdict.status.as_str() {
+        "pass" => "met",
+        "fail" => "missed",
+        other => other,
+    };
+    if verdict.stretch { format!("{word} (stretch)") } else { word.to_string() }
 }
 
 fn significant(value: f64, digits: i32) -> String {
@@ -257,40 +263,29 @@ impl Delay {
     }
 }
 
-// Take the greatest delay of the run
-pub fn worst_delay(path: &Path, measured: &[Measured]) -> Result<Delay, Error> {
-    let mut worst: Option<(&Measured, i64)> = None;
-    for value in measured.iter().filter(|value| value.row == DELAY_ROW) {
-        let scale = match value.unit.as_str() {
-            "s" => 1e12,
-            "ms" => 1e9,
-            "us" => 1e6,
-            "ns" => 1e3,
-            "ps" => 1.0,
-            other => {
-                return Err(Error::file(path, format!("delay at {} is in '{other}', not a unit of time", value.place)))
-            }
-        };
-        let picoseconds = (value.value * scale).round() as i64;
-        if picoseconds <= 0 {
-            return Err(Error::file(
-                path,
-                format!("delay at {} is {} {}, not positive", value.place, value.value, value.unit),
-            ));
-        }
-        let later = match worst {
-            None => true,
-            Some((kept, kept_picoseconds)) => {
-                picoseconds > kept_picoseconds || (picoseconds == kept_picoseconds && value.place < kept.place)
-            }
-        };
-        if later {
-            worst = Some((value, picoseconds));
-        }
+// Take signoff's worst delay, the worse edge of the row
+pub fn worst_delay(path: &Path, run: &RunRecord, limits: &Specification) -> Result<Delay, Error> {
+    let row = limits.row(DELAY_ROW).ok_or_else(|| Error(format!("the limits have no {DELAY_ROW} row")))?;
+    let scale = match row.unit.as_str() {
+        "s" => 1e12,
+        "ms" => 1e9,
+        "us" => 1e6,
+        "ns" => 1e3,
+        "ps" => 1.0,
+        other => return Err(Error(format!("the {DELAY_ROW} row is in '{other}', not a unit of time"))),
+    };
+    let value = run
+        .figure(&format!("spec.{DELAY_ROW}"))
+        .ok_or_else(|| Error::file(path, "has no spec.delay figure, so the Verilog model has no delay to take"))?;
+    let place = run
+        .verdict(row)
+        .and_then(|verdict| place_of(&verdict.text))
+        .ok_or_else(|| Error::file(path, "does not say where the worst delay fell"))?;
+    let picoseconds = (value * scale).round() as i64;
+    if picoseconds <= 0 {
+        return Err(Error::file(path, format!("gives the delay as {value} {}, not positive", row.unit)));
     }
-    let (value, picoseconds) =
-        worst.ok_or_else(|| Error::file(path, "has no delay row, so the Verilog model has no delay to take"))?;
-    Ok(Delay { picoseconds, place: value.place.clone() })
+    Ok(Delay { picoseconds, place: place.to_string() })
 }
 
 fn run_folder(run: &Path) -> String {
@@ -301,13 +296,13 @@ fn run_folder(run: &Path) -> String {
 }
 
 // Write the behavioural model
-pub fn verilog(run: &RunRecord, run_path: &Path, values_path: &Path, delay: &Delay) -> Result<String, Error> {
+pub fn verilog(run: &RunRecord, run_path: &Path, delay: &Delay) -> Result<String, Error> {
     let ports = ports()?;
     let mut text = String::new();
     let _ = writeln!(
         text,
         "// Generated by `jolly-pair report` (src/datasheet.rs) from {} of the signoff run in {} (verdict {}); rerun make report rather than editing this file.",
-        values_path.display(),
+        run_path.display(),
         run_folder(run_path),
         run.verdict
     );
@@ -323,7 +318,7 @@ pub fn verilog(run: &RunRecord, run_path: &Path, values_path: &Path, delay: &Del
     let _ = writeln!(text, "\n    // worst measured delays");
     let _ = writeln!(
         text,
-        "    // Both edges take the worst delay of the run ({}), because values.csv does not say which edge a delay belongs to.",
+        "    // Both edges take the worst delay of the run ({}), because signoff gives one figure for the worse edge.",
         delay.place
     );
     let _ = writeln!(text, "    localparam real RISE_NS = {};", delay.nanoseconds());
@@ -358,7 +353,6 @@ fn verdict_meaning(verdict: &str) -> &'static str {
 
 pub struct Inputs<'a> {
     pub run: &'a Path,
-    pub values: &'a Path,
     pub limits: &'a Path,
     pub verilog: &'a Path,
 }
@@ -368,35 +362,17 @@ pub fn datasheet(
     paths: &Inputs,
     run: &RunRecord,
     limits: &Specification,
-    measured: &[Measured],
     delay: &Delay,
     written_on: &str,
 ) -> Result<String, Error> {
     let ports = ports()?;
     let mut text = String::new();
 
-    // check that the run and the specification agree
-    for value in measured {
-        let row = limits.rows.iter().find(|row| row.name == value.row).ok_or_else(|| {
-            Error::file(
-                paths.values,
-                format!("has the row '{}', which {} does not name", value.row, paths.limits.display()),
-            )
-        })?;
-        if row.unit != value.unit {
-            return Err(Error::file(
-                paths.values,
-                format!("gives {} at {} in {}, but the limit is in {}", value.row, value.place, value.unit, row.unit),
-            ));
-        }
-    }
-
     // notice and design
     let _ = writeln!(
         text,
-        "<!-- Generated by `jolly-pair report` (src/datasheet.rs) from {}, {} and {}; rerun make report rather than editing this file. -->\n",
+        "<!-- Generated by `jolly-pair report` (src/datasheet.rs) from {} and {}; rerun make report rather than editing this file. -->\n",
         paths.run.display(),
-        paths.values.display(),
         paths.limits.display()
     );
     let _ = writeln!(text, "# {} datasheet\n", run.name);
@@ -478,28 +454,32 @@ pub fn datasheet(
     let _ = writeln!(text, "\n## Electrical characteristics\n");
     let _ = writeln!(
         text,
-        "Every figure in this table was measured in the run named above. Each is the worst value of its row over \
-         every corner and condition, and Where gives the corner and condition at which it fell. Where a row takes \
-         the mean and 3 sigma of mismatch samples, each value is the mean plus or minus 3 sigma, as signoff gives \
-         it. A stretch row is a goal beyond the specification and does not gate sign-off.\n"
+        "Every figure and verdict in this table is signoff's own, from the run named above. Each figure is the \
+         worst value of its row over every corner and condition, and Where gives the corner and condition at which \
+         it fell. A stretch row is a goal beyond the specification and does not gate sign-off.\n"
     );
     let _ = writeln!(text, "| Parameter | Condition | Limit | Worst | Unit | Where | Status |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|");
     for row in &limits.rows {
-        let values: Vec<&Measured> = measured.iter().filter(|value| value.row == row.name).collect();
         let condition = condition_text(row, limits).map_err(|cause| Error::file(paths.limits, cause))?;
-        let stretch = if row.stretch { " (stretch)" } else { "" };
-        let (figure, place, status) = match worst(row, &values) {
-            Some(value) => {
-                let status = if margin(row, value.value) >= 0.0 { "met" } else { "miss" };
-                let place = if value.netlist == LAYOUT_NETLIST {
-                    value.place.clone()
-                } else {
-                    format!("{} ({} netlist)", value.place, value.netlist)
-                };
-                (significant(value.value, 5), place, format!("{status}{stretch}"))
+        let value = run.figure(&format!("spec.{}", row.name));
+        let (figure, place, status) = match (value, run.verdict(row)) {
+            (Some(value), Some(verdict)) => {
+                let place = place_of(&verdict.text).ok_or_else(|| {
+                    Error::file(paths.run, format!("cannot read where {} fell from '{}'", row.name, verdict.text))
+                })?;
+                (significant(value, 5), place.to_string(), status_of(verdict))
             }
-            None => ("not measured".to_string(), String::new(), format!("not measured{stretch}")),
+            (None, None) => {
+                let stretch = if row.stretch { " (stretch)" } else { "" };
+                ("not measured".to_string(), String::new(), format!("not measured{stretch}"))
+            }
+            _ => {
+                return Err(Error::file(
+                    paths.run,
+                    format!("gives the row {} a figure or a verdict, but not both", row.name),
+                ))
+            }
         };
         let _ = writeln!(
             text,
@@ -544,9 +524,8 @@ pub fn datasheet(
     }
     let _ = writeln!(
         text,
-        "\nBoth edges take the worst delay of the run, because values.csv gives both delays of each condition \
-         without saying which edge each belongs to. Neither edge of the model is therefore faster than any delay \
-         that the run measured.\n"
+        "\nBoth edges take the worst delay of the run, because signoff gives one figure for the worse edge. \
+         Neither edge of the model is therefore faster than any delay that the run measured.\n"
     );
 
     // inputs

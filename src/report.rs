@@ -7,10 +7,10 @@ use std::process::Command;
 
 use jolly_pair::Error;
 
-use crate::datasheet::{self, Measured, RunRecord};
+use crate::datasheet::{self, RunRecord};
 
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
-pub(crate) const VALUES_HEADER: &str = "row,where,value,unit,netlist";
+const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 const MEASURED_ROWS: [&str; 6] = ["gain", "cmrr", "offset", "supply", "delay", "psrr"];
 const GAIN_TOLERANCE_DB: f64 = 3.0;
 const PENDING_PREFIX: &str = "jolly-pair:prediction:";
@@ -94,7 +94,7 @@ fn split_csv(line: &str) -> Result<Vec<String>, String> {
     Ok(fields)
 }
 
-pub(crate) fn parse_value(text: &str) -> Result<f64, String> {
+fn parse_value(text: &str) -> Result<f64, String> {
     match text.trim().parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
         _ => Err(format!("value '{text}' is not a finite number")),
@@ -105,7 +105,7 @@ pub(crate) fn parse_value(text: &str) -> Result<f64, String> {
 type Rows = (Vec<(usize, Vec<String>)>, Option<String>);
 
 // Read rows under a fixed header, skipping comments
-pub(crate) fn read_rows(path: &Path, header: &str) -> Result<Rows, Error> {
+fn read_rows(path: &Path, header: &str) -> Result<Rows, Error> {
     let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
     let mut rows = Vec::new();
     let mut note = None;
@@ -164,22 +164,26 @@ fn read_prediction(path: &Path) -> Result<Table, Error> {
     Ok(Table { figures, note })
 }
 
-// Split each measured place into its corner and condition
-fn values_table(measured: &[Measured]) -> Table {
-    let figures = measured
-        .iter()
-        .map(|value| {
-            let (corner, condition) = value.place.split_once(' ').unwrap_or((value.place.as_str(), ""));
-            Figure {
-                row: value.row.clone(),
-                corner: corner.to_string(),
-                condition: condition.trim().to_string(),
-                value: value.value,
-                unit: value.unit.clone(),
-            }
-        })
-        .collect();
-    Table { figures, note: None }
+// Read signoff's values, each place split into its corner and condition
+fn read_values(path: &Path) -> Result<Table, Error> {
+    let (rows, _) = read_rows(path, VALUES_HEADER)?;
+    let mut figures = Vec::new();
+    for (number, fields) in rows {
+        let value = parse_value(&fields[2]).map_err(|cause| Error::file(path, format!("line {number}: {cause}")))?;
+        let place = fields[1].trim();
+        let (corner, condition) = place.split_once(' ').unwrap_or((place, ""));
+        if fields[0].trim().is_empty() || corner.is_empty() || fields[3].trim().is_empty() {
+            return Err(Error::file(path, format!("line {number}: row, place or unit is empty")));
+        }
+        figures.push(Figure {
+            row: fields[0].trim().to_string(),
+            corner: corner.to_string(),
+            condition: condition.trim().to_string(),
+            value,
+            unit: fields[3].trim().to_string(),
+        });
+    }
+    Ok(Table { figures, note: None })
 }
 
 fn measured_kind(row: &str) -> bool {
@@ -466,8 +470,7 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     // read every input before writing
     let prediction = read_prediction(&paths.prediction)?;
     println!("read {} predicted figures from {}", prediction.figures.len(), paths.prediction.display());
-    let measured = datasheet::read_measured(&paths.values)?;
-    let values = values_table(&measured);
+    let values = read_values(&paths.values)?;
     println!("read {} measured values from {}", values.figures.len(), paths.values.display());
     let run = datasheet::read_run(&paths.run)?;
     let listed = read_pending(&paths.pending)?;
@@ -523,11 +526,10 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     }
 
     // build the datasheet and the model
-    let delay = datasheet::worst_delay(&paths.values, &measured)?;
-    let model = datasheet::verilog(&run, &paths.run, &paths.values, &delay)?;
-    let inputs =
-        datasheet::Inputs { run: &paths.run, values: &paths.values, limits: &paths.limits, verilog: &paths.verilog };
-    let sheet = datasheet::datasheet(&inputs, &run, &limits, &measured, &delay, &commit_note())?;
+    let delay = datasheet::worst_delay(&paths.run, &run, &limits)?;
+    let model = datasheet::verilog(&run, &paths.run, &delay)?;
+    let inputs = datasheet::Inputs { run: &paths.run, limits: &paths.limits, verilog: &paths.verilog };
+    let sheet = datasheet::datasheet(&inputs, &run, &limits, &delay, &commit_note())?;
 
     // write the table, the datasheet and the model
     let text = write_report(paths, &prediction, &values, &run, &gains, &stale, &corners)?;
@@ -538,7 +540,7 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
         fs::write(path, text).map_err(|error| Error::file(path, error))?;
         println!("wrote {}", path.display());
     }
-    println!("model delay {} ns on both edges, the worst of {}", delay.nanoseconds(), paths.values.display());
+    println!("model delay {} ns on both edges, signoff's worst delay in {}", delay.nanoseconds(), paths.run.display());
 
     // judge the gain check
     let mut problems = Vec::new();

@@ -106,7 +106,7 @@ fn fixture_writes_the_datasheet_and_the_model() {
         ("| Supply current", "4.2922", "ff_3v6_125 ibias=2.5e-07 temp=125 vdd=3.6", "met"),
         ("| Delay at 10 mV", "3.1697", "ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9", "met"),
         ("| Layout area |", "7999.1", "the bounding box of comparator", "met"),
-        ("| CMRR, stretch |", "not measured", "", "not measured (stretch)"),
+        ("| CMRR, stretch |", "76.041", "tt_3v3_27 sample 16", "met (stretch)"),
         ("| Input offset at 3 sigma, stretch |", "4.9007", "ss_2v7_m40 vcm=0.9, 3sigma of 30 samples", "met (stretch)"),
         ("| PSRR at DC, stretch |", "85.327", "ss_2v7_m40", "met (stretch)"),
     ] {
@@ -129,7 +129,7 @@ fn fixture_writes_the_datasheet_and_the_model() {
 }
 
 #[test]
-fn worst_does_not_depend_on_row_order() {
+fn datasheet_does_not_depend_on_values_order() {
     let mut results = Vec::new();
     for order in ["forward", "reversed"] {
         println!("values in {order} order");
@@ -154,34 +154,45 @@ fn worst_does_not_depend_on_row_order() {
 }
 
 #[test]
-fn value_just_past_a_limit_misses() {
-    let folder = scratch("limits");
-    let prediction = folder.join("prediction.csv");
-    fs::write(&prediction, "row,corner,condition,value,unit\ngain,tt_3v3_27,vcm=0.9,60,dB\n").unwrap();
-    let place = "tt_3v3_27 cload=1e-12 ibias=1.5e-07 vcm=0.9";
-    let offset = "\"tt_3v3_27 vcm=0.9, 3sigma of 30 samples\"";
-    for (name, gain, delay, low, high, expected) in [
-        ("past", "59.999", "5.001", "-10.001", "9.5", ["miss", "miss", "miss"]),
-        ("inside", "60.001", "4.999", "-9.999", "9.999", ["met", "met", "met"]),
-        ("past_above", "60.001", "4.999", "-9.5", "10.001", ["met", "met", "miss"]),
-    ] {
-        println!("{name}: gain {gain} dB, delay {delay} us, offset {low} and {high} mV");
-        let values = values_file(
-            &folder,
-            &format!("{name}.csv"),
-            &[
-                &format!("gain,tt_3v3_27 vcm=0.9,{gain},dB,layout"),
-                &format!("delay,{place},{delay},us,layout"),
-                &format!("offset,{offset},{low},mV,layout"),
-                &format!("offset,{offset},{high},mV,layout"),
-            ],
-        );
-        let outcome = report(&prediction, &values, Path::new(RUN), Path::new(LIMITS), &folder);
+fn signoff_verdicts_are_copied() {
+    let text = fs::read_to_string(RUN).unwrap();
+    let gain_pass = "\"name\": \"gain\",\n     \"status\": \"pass\"";
+    let psrr_met = "stretch row psrr, met:";
+    assert!(text.contains(gain_pass) && text.contains(psrr_met), "the fixture changed its form");
+    for (name, gain, psrr) in [("as_run", "met", "met (stretch)"), ("failed", "missed", "missed (stretch)")] {
+        println!("verdicts {name}: gain {gain}, psrr {psrr}");
+        let folder = scratch(&format!("verdict_{name}"));
+        let run = folder.join("report.json");
+        let changed = if name == "failed" {
+            text.replace(gain_pass, "\"name\": \"gain\",\n     \"status\": \"fail\"").replace(psrr_met, "stretch row psrr, missed:")
+        } else {
+            text.clone()
+        };
+        fs::write(&run, changed).unwrap();
+        let outcome = report(Path::new(PREDICTION), Path::new(VALUES), &run, Path::new(LIMITS), &folder);
         assert!(outcome.passed, "{}", outcome.stderr);
         let sheet = outcome.datasheet.unwrap();
-        let statuses = ["| Open-loop DC gain |", "| Delay at 10 mV", "| Input offset, mean"]
-            .map(|about| table_row(&sheet, about)[6].clone());
-        assert_eq!(statuses, expected, "{name}");
+        assert_eq!(table_row(&sheet, "| Open-loop DC gain |")[6], gain);
+        assert_eq!(table_row(&sheet, "| PSRR at DC, stretch |")[6], psrr);
+    }
+}
+
+#[test]
+fn unreadable_verdicts_are_refused() {
+    let folder = scratch("bad_verdicts");
+    let text = fs::read_to_string(RUN).unwrap();
+    for (name, from, to, cause) in [
+        ("no_spec", "\"spec\": {", "\"spec_gone\": {", "has no spec check"),
+        ("bad_note", "stretch row psrr, met:", "stretch row psrr met", "cannot read the spec note"),
+        ("no_place", "dB (at least 60) at ss_2v7_m40 vcm=1.5;", "dB (at least 60) near ss_2v7_m40;", "cannot read where gain fell"),
+        ("no_verdict", "stretch row psrr, met:", "stretch row noise, met:", "gives the row psrr a figure or a verdict, but not both"),
+    ] {
+        println!("run case {name}");
+        assert!(text.contains(from), "{name}: the fixture changed its form");
+        let run = folder.join(format!("{name}.json"));
+        fs::write(&run, text.replacen(from, to, 1)).unwrap();
+        let outcome = report(Path::new(PREDICTION), Path::new(VALUES), &run, Path::new(LIMITS), &folder);
+        assert_refused(&outcome, &run.display().to_string(), cause);
     }
 }
 
@@ -215,13 +226,9 @@ fn missing_or_garbled_values_are_refused() {
     let prediction = folder.join("prediction.csv");
     fs::write(&prediction, "row,corner,condition,value,unit\ngain,tt_3v3_27,vcm=0.9,80,dB\n").unwrap();
     let gain = "gain,tt_3v3_27 vcm=0.9,80,dB,layout";
-    let delay = "delay,tt_3v3_27 cload=1e-12 ibias=1.5e-07 vcm=0.9,3.1,us,layout";
     for (name, rows, cause) in [
-        ("no_delay", vec![gain], "has no delay row"),
         ("short_line", vec![gain, "delay,tt_3v3_27,3.1,us"], "line 3 has 4 fields"),
         ("not_a_number", vec![gain, "delay,tt_3v3_27 vcm=0.9,fast,us,layout"], "value 'fast' is not a finite number"),
-        ("unknown_row", vec![gain, delay, "noise,tt_3v3_27,1,uV,layout"], "has the row 'noise'"),
-        ("wrong_unit", vec![gain, "delay,tt_3v3_27 vcm=0.9,3100,ns,layout"], "but the limit is in us"),
     ] {
         println!("values case {name}");
         let values = values_file(&folder, &format!("{name}.csv"), &rows);

@@ -68,8 +68,8 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `views` | writes the netlist, the xschem symbol `cells/comparator.sym`, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
 | `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/` |
 | `signoff` | `make views`, then the whole sign-off |
-| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure, the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` from the run's `report.json` and `values.csv`, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
-| `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay of the run's `values.csv` |
+| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
+| `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay that the script finds in the run's `values.csv`, a second reading of the figure that the model took from `report.json` |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
 | `ibias-ends` | the gain, CMRR and offset benches at each CI corner with ibias at 150 nA and 250 nA (`signoff/ibias_ends.toml`) through `signoff sim`, and `doc/ibias_ends.md` (not part of CI) |
