@@ -16,8 +16,15 @@ hand: $(TOOL)
 	$(TOOL) views --design build/hand/comparator.toml --netlist build/hand/comparator.spice \
 		--symbol build/hand/comparator.sym --gds build/hand/comparator.gds --lef build/hand/comparator.lef
 
-# Size the comparator from the limits and the fitted tables, which make fit writes.
-size: $(TOOL)
+# The fitted tables are fitted once on a fresh clone; make fit fits them again on demand.
+FITTED := build/fit/fitted
+
+$(FITTED): | $(TOOL)
+	$(TOOL) fit --tables build/fit --summary fit/summary.csv --mismatch fit/mismatch.csv --runs build/fit/runs
+	touch $@
+
+# Size the comparator from the limits and the fitted tables.
+size: $(TOOL) $(FITTED)
 	$(TOOL) size --limits signoff/comparator.limits.toml --tables build/fit --mismatch fit/mismatch.csv \
 		--out design/comparator.toml --prediction design/prediction.csv
 	python3 tests/faults/make_patches.py
@@ -29,7 +36,8 @@ views: $(TOOL)
 
 # Fitting writes build/fit and the committed summaries in fit/; views never read them.
 fit: $(TOOL)
-	$(TOOL) fit --tables build/fit --summary fit/summary.csv --mismatch fit/mismatch.csv --runs build/fit/runs
+	rm -f $(FITTED)
+	$(MAKE) $(FITTED)
 
 signoff: views
 	signoff run signoff/comparator.toml
@@ -83,7 +91,7 @@ check-layout: views
 	status=0; for check in guard_ring latchup wide_metal; do \
 		$(PYTHON_EXE) rules/$$check.py build/gds/comparator.gds comparator || status=1; done; exit $$status
 
-test: $(TOOL)
+test: $(TOOL) $(FITTED)
 	$(CARGO) test --locked
 	$(PYTHON_EXE) -m unittest discover -s rules/tests -v
 

@@ -16,7 +16,7 @@ This builds the tool, writes the views from the design value and runs `signoff r
 make test
 ```
 
-The Rust tests include the Icarus testbench of the Verilog model, run on a model written from a small excerpt of a sign-off run. After `make report` you check the written model against the run itself with:
+On a fresh clone `make test` first builds the tool and fits the devices into `build/fit/` (about a minute on 8 cores), because the sizer's tests read the fitted tables. A second run reuses them. The Rust tests include the Icarus testbench of the Verilog model, run on a model written from a small excerpt of a sign-off run. After `make report` you check the written model against the run itself with:
 
 ```
 make verilog-test
@@ -32,6 +32,8 @@ CI runs `.ci/run`, which installs what it uses, rebuilds every view from source,
 | Rust (cargo) | the `jolly-pair` tool |
 | ngspice 45 with the kit's OSDI models | every bench |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the testbench of the Verilog model |
+| Verilator 5 | a lint of the Verilog model in `make test` |
+| OpenROAD | reads the LEF view with the kit's technology LEF in `make test` |
 | xschem 3.4 | netlists `tests/cases/comparator_symbol_test.sch` with the symbol in `make test` |
 | KLayout 0.30, Magic 8.3, Netgen 1.5 | run by `signoff` |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | models and rule decks |
@@ -48,7 +50,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `cells/comparator.spice` | the netlist, written by `make views` |
 | `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; `tests/cases/comparator_symbol_test.sch` stands in for the monitor that will place it |
 | `cells/comparator.v` | the behavioural Verilog model with the worst measured delay, written by `make report` |
-| `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff` |
+| `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff`; the writer drops the semicolon that lef21 3.0.0-pre.2 puts after `MACRO comparator`, which OpenROAD refuses |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlist |
 | `tests/faults/` | the planted faults, each a patch of the design value that a fault run applies to a copy |
 | `fit/` | the fitted device summary and pair mismatch coefficients, written by `make fit` |
@@ -63,10 +65,10 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 
 | Target | Does |
 |---|---|
-| `size` | searches the sizing grid with the fitted tables and writes `design/comparator.toml` and `design/prediction.csv` (needs `make fit`) |
+| `size` | searches the sizing grid with the fitted tables and writes `design/comparator.toml` and `design/prediction.csv` (fits the devices first when `build/fit/` holds no finished fit) |
 | `hand` | writes the hand-calculated first design, its netlist and its symbol to `build/hand/`, for comparison |
 | `views` | writes the netlist, the xschem symbol `cells/comparator.sym`, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
-| `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/` |
+| `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/`, and always fits again |
 | `signoff` | `make views`, then the whole sign-off |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
 | `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay that the script finds in the run's `values.csv`, a second reading of the figure that the model took from `report.json` |
@@ -74,7 +76,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
 | `ibias-ends` | the gain, CMRR and offset benches at each CI corner with ibias at 150 nA and 250 nA (`signoff/ibias_ends.toml`) through `signoff sim`, and `doc/ibias_ends.md` (not part of CI) |
 | `check-layout` | `make views`, then the project's own layout checks on `build/gds/comparator.gds` |
-| `test` | the Rust tests and the layout checks' own tests |
+| `test` | the Rust tests and the layout checks' own tests (fits the devices first when `build/fit/` holds no finished fit) |
 | `lock` | `signoff lock`, which compares the locked files with their copies here |
 
 ## Sizing
