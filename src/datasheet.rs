@@ -226,8 +226,8 @@ fn port_role(port: &str) -> Option<Port> {
     let (direction, declaration, function, model) = match port {
         "vdd" => ("supply", "input wire", "Positive supply", "logic, 1 when powered"),
         "vss" => ("supply", "input wire", "Ground, also the body of every NMOS device", "logic, 0 when powered"),
-        "inp" => ("input", "input wire real", "Non-inverting input", "real, in volts"),
-        "inn" => ("input", "input wire real", "Inverting input", "real, in volts"),
+        "inp" => ("input", "input real", "Non-inverting input", "real, in volts"),
+        "inn" => ("input", "input real", "Inverting input", "real, in volts"),
         "ibias" => (
             "input",
             "input wire",
@@ -508,13 +508,16 @@ pub fn datasheet(
     let _ = writeln!(
         text,
         "`{}` is a behavioural model for digital simulation, written from the same run. It has the ports of the \
-         netlist in the same order. The inputs inp and inn are real-valued nets (`wire real`, in volts), which are \
-         standard SystemVerilog, so you can compile the model with `iverilog -g2012` or another simulator and drive \
-         the inputs from a real-number model of the divider and the reference. The output out follows the sign of \
-         inp - inn after the delay below. It is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an \
-         input is NaN, and it is x one delay after the inputs become equal. Because the delay is inertial, an input \
-         pulse shorter than the delay never reaches out, and after a power loss longer than the delay out stays x \
-         for one delay once power returns.\n",
+         netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are \
+         variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, \
+         section 6.7.1), and a variable port can be driven from one place only. You can compile the model with \
+         `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a \
+         real-number model of the divider and the reference. Verilator warns that it uses one delay for both edges \
+         (RISEFALLDLY), which changes nothing here because both edges have the same delay. The output out follows \
+         the sign of inp - inn after the delay below. It is x at once while vdd is not 1, vss is not 0, ibias is \
+         not 1 or an input is NaN, and it is x one delay after the inputs become equal. Because the delay is \
+         inertial, an input pulse shorter than the delay never reaches out, and after a power loss longer than the \
+         delay out stays x for one delay once power returns.\n",
         paths.verilog.display()
     );
     let _ = writeln!(text, "| Edge of out | Delay (ns) | Taken from |");

@@ -1,6 +1,7 @@
-// Verilog model against its Icarus testbench
+// Verilog model in Icarus and Verilator
 
 use std::fs;
+use std::io::ErrorKind;
 use std::os::unix::fs::symlink;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -187,5 +188,155 @@ fn script_refuses_missing_or_garbled_values() {
         let outcome = run_test(&model, &[values.to_str().unwrap()], None);
         assert!(!outcome.passed, "{name}");
         assert!(outcome.stderr.contains(&values.display().to_string()) && outcome.stderr.contains(cause), "{name}");
+    }
+}
+
+struct Lint {
+    passed: bool,
+    errors: usize,
+    warnings: Vec<String>,
+    stderr: String,
+}
+
+fn delay_of(text: &str, name: &str) -> Option<f64> {
+    let start = format!("localparam real {name} = ");
+    text.lines().find_map(|line| line.trim().strip_prefix(start.as_str())?.strip_suffix(';')?.parse().ok())
+}
+
+// Lint the model in Verilator
+fn lint(model: &Path, path: Option<&Path>) -> Lint {
+    let mut command = Command::new("verilator");
+    command.args(["--lint-only", "--timing", "-Wno-fatal"]).arg(model).current_dir(model.parent().unwrap());
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    let output = match command.output() {
+        Ok(output) => output,
+        Err(error) => {
+            let stderr = match error.kind() {
+                ErrorKind::NotFound => "verilator is not on PATH".to_string(),
+                _ => format!("verilator did not start: {error}"),
+            };
+            println!("{}: lint not run, {stderr}", model.display());
+            return Lint { passed: false, errors: 0, warnings: Vec::new(), stderr };
+        }
+    };
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    print!("{}", String::from_utf8_lossy(&output.stdout));
+    eprint!("{stderr}");
+
+    // sort the messages
+    let warnings: Vec<String> = stderr
+        .lines()
+        .filter_map(|line| line.strip_prefix("%Warning"))
+        .map(|rest| rest.split(':').next().unwrap_or("").trim_start_matches('-').to_string())
+        .collect();
+    let errors = stderr.lines().filter(|line| line.starts_with("%Error")).count();
+
+    // Verilator takes the first delay for both edges and warns RISEFALLDLY. Waive that warning alone, and only
+    // while both delays of the model are equal, because then nothing is lost. Passing -Wno-RISEFALLDLY instead
+    // would also let through a model whose fall delay Verilator ignores.
+    let text = fs::read_to_string(model).unwrap_or_default();
+    let equal = matches!(
+        (delay_of(&text, "RISE_NS"), delay_of(&text, "FALL_NS")),
+        (Some(rise), Some(fall)) if rise == fall
+    );
+    let unexpected: Vec<&String> =
+        warnings.iter().filter(|warning| !(equal && warning.as_str() == "RISEFALLDLY")).collect();
+    let passed = output.status.success() && errors == 0 && unexpected.is_empty();
+    println!(
+        "{}: verilator exit {}, {errors} errors, warnings {warnings:?}, unexpected {unexpected:?}, lint {}",
+        model.display(),
+        output.status.code().map_or("by signal".to_string(), |code| code.to_string()),
+        if passed { "passed" } else { "failed" }
+    );
+    Lint { passed, errors, warnings, stderr }
+}
+
+#[test]
+fn generated_model_passes_verilator() {
+    let folder = scratch("verilator");
+    let model = generate(&folder);
+    let text = fs::read_to_string(&model).unwrap();
+    assert!(text.contains("    input real inp;\n") && text.contains("    input real inn;\n"));
+    assert!(!text.contains("wire real"));
+    let outcome = lint(&model, None);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    assert_eq!((outcome.errors, outcome.warnings), (0, vec!["RISEFALLDLY".to_string()]));
+}
+
+#[test]
+fn wire_real_port_is_refused() {
+    let folder = scratch("wire_real");
+    let model = generate(&folder);
+    let text = fs::read_to_string(&model).unwrap();
+    for port in ["inp", "inn"] {
+        let changed = text.replace(&format!("input real {port};"), &format!("input wire real {port};"));
+        assert_ne!(changed, text, "the model declares {port} as input real");
+        let wrong = folder.join(format!("wire_real_{port}.v"));
+        fs::write(&wrong, changed).unwrap();
+        let outcome = lint(&wrong, None);
+        assert!(!outcome.passed, "wire real {port} must fail");
+        assert!(outcome.stderr.contains(&format!("Net '{port}' data type must be 4-state integral")), "{port}");
+    }
+}
+
+#[test]
+fn unequal_delays_are_not_waived() {
+    let folder = scratch("lint_unequal");
+    let model = generate(&folder);
+    for (name, rise, fall) in [
+        ("rise_faster", "1397.7", "3169.66"),
+        ("fall_faster", "3169.66", "1397.7"),
+        ("rise_1_ps_slower", "3169.661", "3169.66"),
+        ("fall_1_ps_slower", "3169.66", "3169.661"),
+    ] {
+        let unequal = variant(&model, &folder, name, rise, fall);
+        let outcome = lint(&unequal, None);
+        assert!(!outcome.passed, "{name} must fail");
+        assert_eq!((outcome.errors, outcome.warnings), (0, vec!["RISEFALLDLY".to_string()]), "{name}");
+    }
+}
+
+#[test]
+fn other_warning_fails_lint() {
+    let folder = scratch("lint_width");
+    let model = generate(&folder);
+    let text = fs::read_to_string(&model).unwrap();
+    let changed = text.replace("wire decided;", "wire [1:0] decided;");
+    assert_ne!(changed, text, "the model declares decided");
+    let wide = folder.join("wide.v");
+    fs::write(&wide, changed).unwrap();
+    let outcome = lint(&wide, None);
+    assert!(!outcome.passed);
+    assert_eq!(outcome.errors, 0);
+    assert!(outcome.warnings.iter().any(|warning| warning.starts_with("WIDTH")), "{:?}", outcome.warnings);
+}
+
+#[test]
+fn missing_verilator_fails() {
+    let folder = scratch("no_verilator");
+    let model = generate(&folder);
+    let bin = folder.join("bin");
+    fs::create_dir_all(&bin).unwrap();
+    let outcome = lint(&model, Some(&bin));
+    assert!(!outcome.passed);
+    assert_eq!(outcome.stderr, "verilator is not on PATH");
+}
+
+#[test]
+fn missing_or_garbled_model_fails_lint() {
+    let folder = scratch("lint_bad_model");
+    let model = generate(&folder);
+    let text = fs::read_to_string(&model).unwrap();
+    let absent = folder.join("absent.v");
+    let empty = folder.join("empty.v");
+    fs::write(&empty, "").unwrap();
+    let truncated = folder.join("truncated.v");
+    fs::write(&truncated, text.replace("endmodule", "")).unwrap();
+    for wrong in [absent, empty, truncated] {
+        let outcome = lint(&wrong, None);
+        assert!(!outcome.passed, "{} must fail", wrong.display());
+        assert!(outcome.stderr.contains("%Error"), "{}", wrong.display());
     }
 }
