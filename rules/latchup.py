@@ -6,9 +6,14 @@ import sys
 import klayout.db as db
 import numpy
 
-from layout_input import ACTIV, CONT, NWELL, PSD, region, run, say, to_dbu, um
+from layout_input import ACTIV, CONT, METAL1, NWELL, PSD, region, run, say, to_dbu, um
 
 TOOL = "latchup"
+ABOUT = """LU.b: every point of N+ Activ outside NWell must lie within 20 um of a p+ substrate tie.
+
+A tie is a p+ substrate area (Activ with pSD, outside NWell) with a contact and Metal1: it must cover a
+contact that lies inside Metal1. p+ Activ without a contact, or with contacts that Metal1 does not cover,
+is not a tie."""
 LIMIT_UM = 20.0
 # Stop refining once the bounds on a piece's worst distance are this close, in database units.
 TOLERANCE = 0.5
@@ -99,17 +104,21 @@ def check(layout, cell):
     psd = region(layout, cell, PSD)
     nwell = region(layout, cell, NWELL)
     cont = region(layout, cell, CONT)
+    metal1 = region(layout, cell, METAL1)
 
     # LU.b is read as every point of N+ Activ, where the kit deck flags only a shape that is wholly
-    # out of reach, and a tie must carry a contact, where the kit deck takes any p+ Activ in PWell.
+    # out of reach, and a tie must carry a contact under Metal1, as a guard ring must, where the kit deck
+    # takes any p+ Activ in PWell.
     nplus = (activ - psd) - nwell
-    ties = ((activ & psd) - nwell).covering(cont)
-    say(TOOL, f"found {nplus.count()} N+ Activ shapes outside NWell and {ties.count()} contacted p+ substrate ties")
+    ties = ((activ & psd) - nwell).covering(cont.inside(metal1))
+    say(TOOL, f"found {nplus.count()} N+ Activ shapes outside NWell and {ties.count()} contacted p+ substrate ties "
+              f"(a contact under Metal1)")
     if nplus.is_empty():
         say(TOOL, "no N+ Activ outside NWell, nothing to check")
         return True
     if ties.is_empty():
-        say(TOOL, f"no contacted p+ substrate tie, so every N+ Activ shape breaks LU.b ({LIMIT_UM:g} um)")
+        say(TOOL, f"no contacted p+ substrate tie (a contact under Metal1), so every N+ Activ shape breaks "
+                  f"LU.b ({LIMIT_UM:g} um)")
         return False
 
     # measure every N+ shape against the tie edges
@@ -133,4 +142,4 @@ def check(layout, cell):
 
 
 if __name__ == "__main__":
-    sys.exit(run(TOOL, check, sys.argv[1:]))
+    sys.exit(run(TOOL, check, sys.argv[1:], ABOUT))

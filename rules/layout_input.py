@@ -34,9 +34,13 @@ def say(tool, message):
     print(f"{tool}: {message}", flush=True)
 
 
+def usage(tool):
+    return f"usage: {tool}.py GDS [CELL]"
+
+
 def parse_arguments(tool, argv):
     if len(argv) not in (1, 2) or argv[0].startswith("-"):
-        raise InputError(f"usage: {tool}.py GDS [CELL]")
+        raise InputError(usage(tool))
     return argv[0], (argv[1] if len(argv) == 2 else None)
 
 
@@ -92,7 +96,11 @@ def where(layout, box):
     return f"({um(layout, box.center().x)}, {um(layout, box.center().y)}) um"
 
 
-def run(tool, check, argv):
+def run(tool, check, argv, about=""):
+    # -h or --help prints the usage and what the check counts
+    if argv in (["-h"], ["--help"]):
+        print(f"{usage(tool)}\n\n{about}".rstrip(), flush=True)
+        return 0
     try:
         path, cell_name = parse_arguments(tool, argv)
         layout, cell = open_layout(path, cell_name)

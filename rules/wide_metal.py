@@ -8,6 +8,12 @@ import klayout.db as db
 from layout_input import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, region, run, say, to_dbu, um, where
 
 TOOL = "wide_metal"
+ABOUT = """The space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
+
+A line is wide when it is strictly wider than the rule's width. Where an edge of a wide line faces another
+Metal edge over a run strictly longer than the rule's run, the space between them, measured at right angles
+to the edges, must be at least the rule's space. The two edges may belong to different shapes or to one
+merged polygon (a notch, such as the gap between the arms of a U). A space equal to the limit passes."""
 
 # rule, layer name, layer, line wider than, run longer than, space at least (um)
 CASES = [
@@ -32,16 +38,17 @@ def wide_part(metal, half_width):
 
 
 def widest_line(metal):
-    # find the deepest shrink that leaves something, then add what it leaves
-    low, high = 0, max(metal.bbox().width(), metal.bbox().height())
+    # At twice the scale a line w wide survives a shrink by w - 1 and no more, so the deepest shrink that
+    # leaves something gives the width exactly, whatever the shape of what it leaves.
+    doubled = metal.transformed(db.ICplxTrans(2.0))
+    low, high = 0, max(doubled.bbox().width(), doubled.bbox().height())
     while high - low > 1:
         middle = (low + high) // 2
-        if metal.sized(-middle).is_empty():
+        if doubled.sized(-middle).is_empty():
             high = middle
         else:
             low = middle
-    core = metal.sized(-low)
-    return 2 * low + max(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in core.each())
+    return low + 1
 
 
 def check_case(layout, cell, case):
@@ -57,6 +64,11 @@ def check_case(layout, cell, case):
     # The run is the length over which the two edges face each other and the space is measured at right
     # angles to them. This matches the kit deck's separation with its projection limit of run + 1 nm, so a
     # run of exactly 1 um is exempt.
+    # Shielding is off. With it on, KLayout lets the metal copy of a wide edge shield that same edge, so a
+    # notch inside one merged polygon and the space between two wide lines both go unseen, by the kit deck
+    # too, which makes the same call. Without it a space may be measured through metal lying between the
+    # two edges. Where that metal spans the whole run its own facing edge is closer, so the worst space
+    # stays the same; where it does not, the shielded check measures through it as well.
     space = to_dbu(layout, space_um)
     pairs = metal.separation_check(
         wide,
@@ -66,6 +78,7 @@ def check_case(layout, cell, case):
         None,
         to_dbu(layout, run_um) + 1,
         None,
+        False,
     )
     if pairs.is_empty():
         say(TOOL, f"{title}: {wide.count()} wide shapes, none with a neighbour closer than "
@@ -85,4 +98,4 @@ def check(layout, cell):
 
 
 if __name__ == "__main__":
-    sys.exit(run(TOOL, check, sys.argv[1:]))
+    sys.exit(run(TOOL, check, sys.argv[1:], ABOUT))

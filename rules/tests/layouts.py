@@ -1,5 +1,6 @@
 # Test layouts for the own checks
 
+import json
 import os
 import subprocess
 import sys
@@ -12,6 +13,13 @@ sys.path.insert(0, RULES)
 from layout_input import (  # noqa: E402
     ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2, VIA3,
 )
+
+# Layout cases kept as text, since GDS files are not committed
+CASES = os.path.join(os.path.dirname(RULES), "tests", "cases")
+CASE_LAYERS = {
+    "Activ": ACTIV, "GatPoly": GATPOLY, "Cont": CONT, "Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3,
+    "Metal4": METAL4, "NWell": NWELL, "pSD": PSD,
+}
 
 TEXT_METAL4 = (50, 25)
 CONT_SIZE = 0.16
@@ -48,6 +56,18 @@ class Drawing:
         cell = self.layout.create_cell(name)
         self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
+
+    def case(self, name, cell=None):
+        # draw the shapes of tests/cases/<name>.json, boxes and polygons in um on named layers
+        target = cell or self.cell
+        with open(os.path.join(CASES, f"{name}.json")) as stream:
+            shapes = json.load(stream)["shapes"]
+        for shape in shapes:
+            index = self.layout.layer(*CASE_LAYERS[shape["layer"]])
+            if "box" in shape:
+                target.shapes(index).insert(db.DBox(*shape["box"]))
+            else:
+                target.shapes(index).insert(db.DPolygon([db.DPoint(x, y) for x, y in shape["polygon"]]))
 
     def save(self, folder, name):
         path = os.path.join(folder, name)

@@ -28,6 +28,13 @@ def lines(layer, width, length, space, neighbour_width=0.2):
     return draw
 
 
+def case(name):
+    # a layout case from tests/cases
+    def draw(drawing, cell):
+        drawing.case(name, cell)
+    return draw
+
+
 # cell, kit rule, own check, drawing, own check passes, kit deck passes
 STRUCTURES = [
     ("lu_inside", "LU.b", "latchup", lu_far_edge(19.99), True, True),
@@ -35,6 +42,9 @@ STRUCTURES = [
     ("lu_far_part", "LU.b", "latchup", lu_far_edge(20.01), False, True),
     ("m1e_inside", "M1.e", "wide_metal", lines(METAL1, 0.31, 5.0, 0.22), True, True),
     ("m1e_past", "M1.e", "wide_metal", lines(METAL1, 0.31, 5.0, 0.215), False, False),
+    ("m1e_notch_inside", "M1.e", "wide_metal", case("wide_metal_m1e_notch_023"), True, True),
+    ("m1e_notch_past", "M1.e", "wide_metal", case("wide_metal_m1e_notch_021"), False, True),
+    ("m1e_two_wide_past", "M1.e", "wide_metal", case("wide_metal_m1e_two_wide_lines_021"), False, True),
     ("m2e_inside", "M2.e", "wide_metal", lines(METAL2, 0.40, 5.0, 0.24), True, True),
     ("m2e_past", "M2.e", "wide_metal", lines(METAL2, 0.40, 5.0, 0.235), False, False),
     ("m3f_inside", "M3.f", "wide_metal", lines(METAL3, 10.01, 10.01, 0.6), True, True),
@@ -45,7 +55,14 @@ STRUCTURES = [
 
 # The kit deck flags N+ Activ only when no part of it is within reach of a tie, while the own check wants
 # every part within reach, so a square whose far edge alone is past the limit splits them.
-LISTED_MISSES = {"lu_far_part"}
+# The kit deck's M1.e separation runs with shielding, and KLayout then lets the Metal1 copy of a wide edge
+# shield that same edge, so the deck misses a notch inside one polygon (a U whose arms are 0.21 um apart)
+# and the space between two wide lines. The own check measures without shielding and flags both.
+LISTED_MISSES = {
+    "lu_far_part": "the two read the rule differently",
+    "m1e_notch_past": "the kit deck misses a notch inside one polygon",
+    "m1e_two_wide_past": "the kit deck misses the space between two wide lines",
+}
 
 
 def marker_boxes(report):
@@ -115,8 +132,7 @@ class KitDeckTest(unittest.TestCase):
             verdict = lambda passed: "PASS" if passed else "FAIL"
             note = f"\n    {rule} {name}: own check {verdict(own)}, kit deck {verdict(deck)}"
             if name in LISTED_MISSES:
-                print(f"{note} (listed miss, the two read the rule differently)", end=" ", flush=True)
-                continue
+                note += f" (listed miss, {LISTED_MISSES[name]})"
             print(note, end=" ", flush=True)
             with self.subTest(structure=name):
                 self.assertEqual(own, own_expected, output)

@@ -84,6 +84,40 @@ class LatchupTest(unittest.TestCase):
         self.assertEqual(code, 0, output)
         self.assertIn("10.000 um from a tie", output)
 
+    # Cases from tests/cases: a tie is a p+ substrate area with a contact and Metal1
+
+    def case(self, name):
+        drawing = Drawing()
+        drawing.case(name)
+        return self.measure(name, drawing)
+
+    def test_uncontacted_strip_is_not_a_tie(self):
+        code, output = self.case("latchup_uncontacted_near_tie")
+        self.assertEqual(code, 1, output)
+        self.assertIn("and 1 contacted p+ substrate ties", output)
+        self.assertIn("30.000 um from a tie", output)
+        self.assertIn("LU.b broken", output)
+
+    def test_strip_with_contact_and_metal1_is_a_tie(self):
+        code, output = self.case("latchup_contacted_near_tie")
+        self.assertEqual(code, 0, output)
+        self.assertIn("and 2 contacted p+ substrate ties", output)
+        self.assertIn("5.000 um from a tie", output)
+
+    def test_strip_with_contact_but_no_metal1_is_not_a_tie(self):
+        code, output = self.case("latchup_contact_without_metal1")
+        self.assertEqual(code, 1, output)
+        self.assertIn("and 1 contacted p+ substrate ties", output)
+        self.assertIn("30.000 um from a tie", output)
+
+    def test_help_says_what_a_tie_is(self):
+        code, output = run_check("latchup", "--help")
+        show("latchup --help", code, output, "tie")
+        self.assertEqual(code, 0, output)
+        self.assertIn("usage: latchup.py GDS [CELL]", output)
+        self.assertIn("A tie is a p+ substrate area", output)
+        self.assertIn("with a contact and Metal1", output)
+
 
 if __name__ == "__main__":
     unittest.main()

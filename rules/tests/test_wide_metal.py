@@ -84,6 +84,62 @@ class WideMetalTest(unittest.TestCase):
         self.assertEqual(worst[0], worst[1])
         self.assertIn("worst space 0.230 um", worst[0])
 
+    # Cases from tests/cases: a notch inside one merged polygon, and spaces between two wide lines
+
+    def check_case(self, name, rule, code, space=None):
+        # run the check on one case and compare its exit code and the rule's worst space
+        drawing = Drawing()
+        drawing.case(name)
+        path = drawing.save(self.folder.name, f"{name}.gds")
+        found, output = run_check("wide_metal", path)
+        show(name, found, output, f"{rule}:")
+        line = [each for each in output.splitlines() if f"{rule}:" in each][0]
+        with self.subTest(case=name):
+            self.assertEqual(found, code, output)
+            if space is not None:
+                self.assertIn(f"worst space {space:.3f} um", line)
+                self.assertIn(", ok" if code == 0 else "VIOLATION", line)
+        return line
+
+    def test_metal1_notch_in_one_polygon(self):
+        self.check_case("wide_metal_m1e_notch_021", "M1.e", 1, 0.21)
+        self.check_case("wide_metal_m1e_notch_023", "M1.e", 0, 0.23)
+
+    def test_metal1_notch_of_touching_rectangles(self):
+        self.check_case("wide_metal_m1e_notch_boxes_021", "M1.e", 1, 0.21)
+        self.check_case("wide_metal_m1e_notch_boxes_023", "M1.e", 0, 0.23)
+
+    def test_metal2_notch_in_one_polygon(self):
+        self.check_case("wide_metal_m2e_notch_023", "M2.e", 1, 0.23)
+        self.check_case("wide_metal_m2e_notch_025", "M2.e", 0, 0.25)
+
+    def test_metal1_notch_between_very_wide_arms(self):
+        self.check_case("wide_metal_m1f_notch_059", "M1.f", 1, 0.59)
+        self.check_case("wide_metal_m1f_notch_061", "M1.f", 0, 0.61)
+
+    def test_notch_equal_to_limit_passes(self):
+        self.check_case("wide_metal_m1e_notch_022", "M1.e", 0, 0.22)
+
+    def test_notch_between_arms_of_exactly_threshold_width(self):
+        line = self.check_case("wide_metal_m1e_notch_arms_030", "M1.e", 0)
+        self.assertIn("no wide line (widest 0.300 um)", line)
+
+    def test_notch_run_of_exactly_one_um_is_exempt(self):
+        line = self.check_case("wide_metal_m1e_notch_run_1000", "M1.e", 0)
+        self.assertIn("none with a neighbour", line)
+        self.check_case("wide_metal_m1e_notch_run_1005", "M1.e", 1, 0.21)
+
+    def test_space_between_two_wide_lines(self):
+        self.check_case("wide_metal_m1e_two_wide_lines_021", "M1.e", 1, 0.21)
+        self.check_case("wide_metal_m1e_two_wide_lines_022", "M1.e", 0, 0.22)
+
+    def test_help_says_a_notch_counts(self):
+        code, output = run_check("wide_metal", "--help")
+        show("wide_metal --help", code, output, "merged polygon")
+        self.assertEqual(code, 0, output)
+        self.assertIn("usage: wide_metal.py GDS [CELL]", output)
+        self.assertIn("merged polygon (a notch", output)
+
 
 if __name__ == "__main__":
     unittest.main()

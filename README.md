@@ -115,10 +115,10 @@ The servo is a bench-only error amplifier that drives inn through a large induct
 | Script | Checks |
 |---|---|
 | `rules/guard_ring.py` | every device of the input pair (traced from the `inp` and `inn` labels down to the gates) sits in a closed, contacted p+ tap ring, and every load device in a closed, contacted n+ ring in NWell |
-| `rules/latchup.py` | LU.b: every part of N+ Activ outside NWell lies within 20 um of a contacted p+ substrate tie |
-| `rules/wide_metal.py` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
+| `rules/latchup.py` | LU.b: every part of N+ Activ outside NWell lies within 20 um of a p+ substrate tie, which is p+ Activ outside NWell with a contact under Metal1 |
+| `rules/wide_metal.py` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), between two shapes and inside one merged polygon (a notch) |
 
-Each prints what it found and the worst figure, and exits non-zero on a violation or on a missing or unreadable GDS. Where a script reads a rule more strictly than the kit's deck (LU.b counts every part of a shape and only contacted ties), its comment says so.
+Each prints what it found and the worst figure, and exits non-zero on a violation or on a missing or unreadable GDS. Where a script reads a rule more strictly than the kit's deck, its comment says so. LU.b counts every part of a shape and only ties with a contact under Metal1. The wide-metal check also measures a notch inside one polygon and the space between two wide lines, which the kit's deck passes (`rules/tests/test_kit_deck.py` lists both as known differences).
 
 ## Faults
 
