@@ -1,4 +1,4 @@
-// Prediction table and gain check
+// Prediction tables and fault table
 
 use std::fmt::Write as _;
 use std::fs;
@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use jolly_pair::Error;
+use serde_json::Value;
 
 use crate::datasheet::{self, RunRecord};
 
@@ -13,7 +14,18 @@ const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
 const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 const MEASURED_ROWS: [&str; 6] = ["gain", "cmrr", "offset", "supply", "delay", "psrr"];
 const GAIN_TOLERANCE_DB: f64 = 3.0;
+const DELAY_TOLERANCE_PERCENT: f64 = 5.0;
 const PENDING_PREFIX: &str = "jolly-pair:prediction:";
+const DELAY_PENDING: &str = "delay:";
+const BUILD_FAILED: &str = "the fault's build failed";
+const NOT_PREDICTED: &str = "not predicted";
+
+// fault, its prediction row, and the measured row whose worst it follows
+const FAULT_PREDICTIONS: [(&str, &str, &str); 3] = [
+    ("tail_cascode_removed", "cmrr_plain_tail", "cmrr"),
+    ("load_pmos_narrow", "offset_load_narrow", "offset"),
+    ("second_stage_bias_halved", "delay_bias_halved", "delay"),
+];
 
 pub struct Paths {
     pub prediction: PathBuf,
@@ -44,30 +56,85 @@ struct Worst {
     unit: String,
 }
 
-struct GainCorner {
+#[derive(Clone, Copy, PartialEq)]
+enum Check {
+    Gain,
+    Delay,
+}
+
+impl Check {
+    fn row(self) -> &'static str {
+        match self {
+            Check::Gain => "gain",
+            Check::Delay => "delay",
+        }
+    }
+
+    fn key(self) -> String {
+        match self {
+            Check::Gain => PENDING_PREFIX.to_string(),
+            Check::Delay => format!("{PENDING_PREFIX}{DELAY_PENDING}"),
+        }
+    }
+
+    fn tolerance(self) -> String {
+        match self {
+            Check::Gain => format!("{GAIN_TOLERANCE_DB} dB"),
+            Check::Delay => format!("{DELAY_TOLERANCE_PERCENT}%"),
+        }
+    }
+}
+
+struct Comparison {
+    check: Check,
     corner: String,
     predicted: f64,
     measured: f64,
+    unit: String,
     listed: Option<String>,
 }
 
-impl GainCorner {
+impl Comparison {
+    // in dB for gain, in percent of the measured figure for delay
     fn difference(&self) -> f64 {
-        self.predicted - self.measured
+        match self.check {
+            Check::Gain => self.predicted - self.measured,
+            Check::Delay => (self.predicted - self.measured) / self.measured * 100.0,
+        }
     }
 
     fn misses(&self) -> bool {
-        self.difference().abs() > GAIN_TOLERANCE_DB
+        let tolerance = match self.check {
+            Check::Gain => GAIN_TOLERANCE_DB,
+            Check::Delay => DELAY_TOLERANCE_PERCENT,
+        };
+        self.difference().abs() > tolerance
     }
 
-    fn verdict(&self) -> &'static str {
+    fn verdict(&self) -> String {
+        let within = format!("within {}", self.check.tolerance());
         match (self.misses(), self.listed.is_some()) {
-            (false, false) => "within 3 dB",
-            (false, true) => "within 3 dB, stale pending row",
-            (true, true) => "miss, listed as pending",
-            (true, false) => "miss",
+            (false, false) => within,
+            (false, true) => format!("{within}, stale pending row"),
+            (true, true) => "miss, listed as pending".to_string(),
+            (true, false) => "miss".to_string(),
         }
     }
+}
+
+struct Listed {
+    check: Check,
+    corner: String,
+    reason: String,
+}
+
+struct FaultRow {
+    name: String,
+    target: String,
+    predicted: String,
+    measured: String,
+    place: String,
+    verdict: String,
 }
 
 // Split one CSV line, honouring double quotes
@@ -300,7 +367,7 @@ fn worst_predicted(path: &Path, table: &Table, row: &str, corner: &str) -> Resul
 }
 
 // Read the listed prediction misses
-fn read_pending(path: &Path) -> Result<Vec<(String, String)>, Error> {
+fn read_pending(path: &Path) -> Result<Vec<Listed>, Error> {
     let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
     let mut listed = Vec::new();
     for (index, line) in text.lines().enumerate() {
@@ -309,15 +376,283 @@ fn read_pending(path: &Path) -> Result<Vec<(String, String)>, Error> {
             continue;
         }
         let (key, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
-        let Some(corner) = key.strip_prefix(PENDING_PREFIX) else {
+        let Some(rest) = key.strip_prefix(PENDING_PREFIX) else {
             continue;
         };
-        if corner.is_empty() || reason.trim().is_empty() {
-            return Err(Error::file(path, format!("line {}: row '{key}' needs a corner and a reason", index + 1)));
+        let (check, corner) = match rest.strip_prefix(DELAY_PENDING) {
+            Some(corner) => (Check::Delay, corner),
+            None => (Check::Gain, rest),
+        };
+        if corner.is_empty() || corner.contains(':') || reason.trim().is_empty() {
+            return Err(Error::file(
+                path,
+                format!(
+                    "line {}: row '{key}' needs one corner after {PENDING_PREFIX} or {PENDING_PREFIX}{DELAY_PENDING}, \
+                     and a reason",
+                    index + 1
+                ),
+            ));
         }
-        listed.push((corner.to_string(), reason.trim().to_string()));
+        listed.push(Listed { check, corner: corner.to_string(), reason: reason.trim().to_string() });
     }
     Ok(listed)
+}
+
+// Set the worst predicted figure of a row beside the measured one
+fn compare(
+    paths: &Paths,
+    prediction: &Table,
+    values: &Table,
+    listed: &[Listed],
+    check: Check,
+    corner: &str,
+) -> Result<Comparison, Error> {
+    let row = check.row();
+    let predicted = worst_predicted(&paths.prediction, prediction, row, corner)?
+        .ok_or_else(|| Error::file(&paths.prediction, format!("has no {row} row at {corner}")))?;
+    let measured = worst_measured(&paths.values, values, row, corner)?
+        .ok_or_else(|| Error::file(&paths.values, format!("has no {row} row at {corner}")))?;
+    if predicted.unit != measured.unit {
+        return Err(Error::file(
+            &paths.prediction,
+            format!("{row} at {corner} is in {}, but signoff measured it in {}", predicted.unit, measured.unit),
+        ));
+    }
+    if check == Check::Delay && measured.value <= 0.0 {
+        return Err(Error::file(
+            &paths.values,
+            format!("gives the worst delay at {corner} as {} {}, not positive", measured.value, measured.unit),
+        ));
+    }
+    let listed = listed
+        .iter()
+        .find(|entry| entry.check == check && entry.corner == corner)
+        .map(|entry| entry.reason.clone());
+    Ok(Comparison {
+        check,
+        corner: corner.to_string(),
+        predicted: predicted.value,
+        measured: measured.value,
+        unit: measured.unit,
+        listed,
+    })
+}
+
+// List the unlisted misses and the stale pending rows of each check
+fn problems(pending: &Path, comparisons: &[Comparison], listed: &[Listed]) -> Vec<String> {
+    let mut problems = Vec::new();
+    for check in [Check::Gain, Check::Delay] {
+        let ours = || comparisons.iter().filter(move |comparison| comparison.check == check);
+        let unlisted: Vec<&str> = ours()
+            .filter(|comparison| comparison.misses() && comparison.listed.is_none())
+            .map(|comparison| comparison.corner.as_str())
+            .collect();
+        if !unlisted.is_empty() {
+            problems.push(format!(
+                "{} misses by more than {} at {}, not listed",
+                check.row(),
+                check.tolerance(),
+                unlisted.join(", ")
+            ));
+        }
+
+        let mut stale: Vec<&str> = Vec::new();
+        for entry in listed.iter().filter(|entry| entry.check == check) {
+            let misses = ours().any(|comparison| comparison.corner == entry.corner && comparison.misses());
+            if !misses && !stale.contains(&entry.corner.as_str()) {
+                stale.push(&entry.corner);
+            }
+        }
+        if !stale.is_empty() {
+            problems.push(format!(
+                "{} lists {} rows for {}, where {} does not miss",
+                pending.display(),
+                check.key(),
+                stale.join(", "),
+                check.row()
+            ));
+        }
+    }
+    problems
+}
+
+fn read_json(path: &Path) -> Result<Value, Error> {
+    let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
+    serde_json::from_str(&text).map_err(|cause| Error::file(path, format!("is not JSON: {cause}")))
+}
+
+fn json_text<'a>(value: &'a Value, key: &str) -> Option<&'a str> {
+    value.get(key).and_then(Value::as_str)
+}
+
+// Read "VALUE UNIT (LIMIT) at PLACE; N values ..." as signoff's spec check writes it
+fn read_figure(text: &str) -> Option<(f64, String, String)> {
+    let (head, rest) = text.split_once(" (")?;
+    let (value, unit) = head.trim().split_once(' ')?;
+    let value = value.parse::<f64>().ok().filter(|value| value.is_finite())?;
+    let (_, after) = rest.split_once(") at ")?;
+    let place = after.split_once("; ").map_or(after, |(place, _)| place).trim();
+    if unit.trim().is_empty() || place.is_empty() {
+        return None;
+    }
+    Some((value, unit.trim().to_string(), place.to_string()))
+}
+
+// Take the sizer's worst figure for a fault, with its corner
+fn predicted_fault(path: &Path, table: &Table, fault: &str) -> Result<String, Error> {
+    let Some((_, row, kind)) = FAULT_PREDICTIONS.iter().find(|(name, _, _)| *name == fault) else {
+        return Ok(NOT_PREDICTED.to_string());
+    };
+    let figures: Vec<&Figure> = table.figures.iter().filter(|figure| figure.row == *row).collect();
+    if figures.is_empty() {
+        println!("{} has no {row} row, so {fault} is not predicted", path.display());
+        return Ok(NOT_PREDICTED.to_string());
+    }
+    let unit = common_unit(path, &figures)?;
+    let worst = worst_of(kind, &figures.iter().map(|figure| figure.value).collect::<Vec<_>>());
+    let magnitude = |value: f64| if *kind == "offset" { value.abs() } else { value };
+    let corner = figures.iter().find(|figure| magnitude(figure.value) == worst).map_or("", |figure| &figure.corner);
+    Ok(format!("{} {unit} at {corner}", number(worst)))
+}
+
+// Read the figure of a fault's row from the fault run's own report
+fn measured_fault(path: &Path, name: &str, fails: &str, item: &Value, run: &Path) -> Result<(String, String), Error> {
+    let json = read_json(path)
+        .map_err(|error| Error(format!("the fault run of {name} cannot be read, so its figure is missing: {error}")))?;
+    let signoff_text = json_text(item, "text").unwrap_or_default();
+    let Some(row) = fails.strip_prefix("spec:") else {
+        return Ok((signoff_text.to_string(), String::new()));
+    };
+    let entry = json
+        .pointer("/checks/spec/items")
+        .and_then(Value::as_array)
+        .and_then(|items| items.iter().find(|entry| json_text(entry, "name") == Some(row)))
+        .ok_or_else(|| Error::file(path, format!("has no spec item {row}, which the fault {name} must fail")))?;
+    let text = json_text(entry, "text").ok_or_else(|| Error::file(path, format!("spec item {row} has no text")))?;
+    if json_text(entry, "status") == Some("error") {
+        return Ok((text.to_string(), String::new()));
+    }
+    let figure = read_figure(text).ok_or_else(|| Error::file(path, format!("cannot read a figure from '{text}'")))?;
+
+    // Check a catch against the fault run, to avoid tabling a run folder left from an older run.
+    if let Some(caught) = signoff_text.strip_prefix(&format!("caught by {fails}: ")) {
+        if read_figure(caught).as_ref() != Some(&figure) {
+            return Err(Error::file(
+                path,
+                format!("gives {row} as '{text}', but {} says {name} was caught at '{caught}'", run.display()),
+            ));
+        }
+    }
+    Ok((format!("{} {}", number(figure.0), figure.1), figure.2))
+}
+
+// Give signoff's verdict on a fault in words
+fn fault_verdict(item: &Value) -> String {
+    let status = json_text(item, "status").unwrap_or_default();
+    let text = json_text(item, "text").unwrap_or_default();
+    match status {
+        "pass" => "caught".to_string(),
+        "fail" if item.get("pending").is_some() => "not caught, listed as pending".to_string(),
+        "fail" => "not caught".to_string(),
+        "error" if text.starts_with(BUILD_FAILED) => "build failed".to_string(),
+        other => other.to_string(),
+    }
+}
+
+// Table each planted fault from the configuration and the runs beside report.json
+fn read_faults(paths: &Paths, design: &str, prediction: &Table) -> Result<(PathBuf, Vec<FaultRow>), Error> {
+    // Find the project three folders above the run, because signoff writes its run into build/signoff/NAME.
+    let folder = paths.run.parent().unwrap_or(Path::new(""));
+    let project = folder.ancestors().nth(3).ok_or_else(|| {
+        Error::file(&paths.run, "does not lie in build/signoff/NAME of a project, so its configuration cannot be found")
+    })?;
+    let config_path = project.join("signoff").join(format!("{design}.toml"));
+    let config_text = fs::read_to_string(&config_path).map_err(|error| {
+        let cause = format!("cannot be read ({error}), and it is looked for three folders above the run's folder");
+        Error::file(&config_path, cause)
+    })?;
+    let config: toml::Table =
+        config_text.parse().map_err(|cause| Error::file(&config_path, format!("is not TOML: {cause}")))?;
+    let entries = match config.get("fault") {
+        Some(toml::Value::Array(entries)) => entries.clone(),
+        Some(_) => return Err(Error::file(&config_path, "holds a fault that is not a [[fault]] list")),
+        None => Vec::new(),
+    };
+
+    // take signoff's verdicts
+    let json = read_json(&paths.run)?;
+    let release = json
+        .get("release")
+        .and_then(Value::as_bool)
+        .ok_or_else(|| Error::file(&paths.run, "has no \"release\" flag"))?;
+    let items: Vec<Value> = json.pointer("/checks/faults/items").and_then(Value::as_array).cloned().unwrap_or_default();
+    for item in &items {
+        if json_text(item, "name").is_none() || json_text(item, "status").is_none() || json_text(item, "text").is_none()
+        {
+            return Err(Error::file(&paths.run, "holds a faults item that lacks a name, a status or a text"));
+        }
+    }
+
+    // match each configured fault to its verdict and run
+    let mut rows = Vec::new();
+    for entry in &entries {
+        let text_of = |key: &str| entry.get(key).and_then(toml::Value::as_str).map(str::to_string);
+        let stem = || {
+            let patch = text_of("patch")?;
+            Path::new(&patch).file_stem().map(|stem| stem.to_string_lossy().into_owned())
+        };
+        let name: String = text_of("name")
+            .or_else(stem)
+            .ok_or_else(|| Error::file(&config_path, "holds a fault with neither a name nor a patch"))?
+            .chars()
+            .map(|character| if character.is_alphanumeric() || "_.-".contains(character) { character } else { '_' })
+            .collect();
+        let fails = text_of("fails");
+        let target = match (&fails, text_of("command")) {
+            (Some(fails), _) => fails.clone(),
+            (None, Some(command)) => format!("command `{command}`"),
+            (None, None) => {
+                return Err(Error::file(&config_path, format!("gives the fault {name} neither fails nor command")))
+            }
+        };
+        let predicted = predicted_fault(&paths.prediction, prediction, &name)?;
+
+        let Some(item) = items.iter().find(|item| json_text(item, "name") == Some(name.as_str())) else {
+            let release_only = entry.get("release").and_then(toml::Value::as_bool).unwrap_or(false);
+            if release_only && !release {
+                let measured = "planted only at a release".to_string();
+                let verdict = "not planted".to_string();
+                rows.push(FaultRow { name, target, predicted, measured, place: String::new(), verdict });
+                continue;
+            }
+            return Err(Error::file(
+                &paths.run,
+                format!("has no verdict on the fault {name} of {}, so signoff must run again", config_path.display()),
+            ));
+        };
+        let signoff_text = json_text(item, "text").unwrap_or_default();
+        let build_failed = json_text(item, "status") == Some("error") && signoff_text.starts_with(BUILD_FAILED);
+        let (measured, place) = match &fails {
+            Some(fails) if !build_failed => {
+                let run_report = folder.join("faults").join(&name).join("run").join("report.json");
+                measured_fault(&run_report, &name, fails, item, &paths.run)?
+            }
+            _ => (signoff_text.to_string(), String::new()),
+        };
+        rows.push(FaultRow { verdict: fault_verdict(item), name, target, predicted, measured, place });
+    }
+
+    // refuse a verdict on a fault that the configuration lost
+    for item in &items {
+        let name = json_text(item, "name").unwrap_or_default();
+        if !rows.iter().any(|row| row.name == name) {
+            return Err(Error::file(
+                &paths.run,
+                format!("holds a verdict on the fault {name}, which {} does not plant", config_path.display()),
+            ));
+        }
+    }
+    Ok((config_path, rows))
 }
 
 // Name the commit and whether the tree has changes
@@ -345,16 +680,30 @@ fn cell(worst: &Option<Worst>, missing: &str) -> String {
     worst.as_ref().map(|worst| number(worst.value)).unwrap_or_else(|| missing.to_string())
 }
 
+
+// Keep a table cell whole
+fn escaped(text: &str) -> String {
+    text.replace('|', "\\|")
+}
+
+struct Findings<'a> {
+    comparisons: &'a [Comparison],
+    listed: &'a [Listed],
+    corners: &'a [String],
+    config: &'a Path,
+    faults: &'a [FaultRow],
+}
+
 fn write_report(
     paths: &Paths,
     prediction: &Table,
     values: &Table,
     run: &RunRecord,
-    gains: &[GainCorner],
-    stale: &[String],
-    corners: &[String],
+    findings: &Findings,
 ) -> Result<String, Error> {
     let mut text = String::new();
+    let corners = findings.corners;
+    let of_check = |check: Check| findings.comparisons.iter().filter(move |comparison| comparison.check == check);
 
     // notice and the run
     let _ = writeln!(
@@ -368,16 +717,16 @@ fn write_report(
         Some(note) if !note.is_empty() => format!(" (its first line reads \"{note}\")"),
         _ => " (it does not name its generator)".to_string(),
     };
+    let run_folder = paths.run.parent().map(|folder| folder.display().to_string()).unwrap_or_default();
     let _ = writeln!(
         text,
         "You can read here how far each figure that the sizer predicted lies from the figure that signoff measured \
          on the extracted netlist. The predictions were read from `{}`{generator}. The measured figures were read \
-         from `{}`, written by `signoff run signoff/{}.toml` into `{}` with the verdict {}. The table was written \
-         on {}.\n",
+         from `{}`, written by `signoff run signoff/{}.toml` into `{run_folder}` with the verdict {}. The table was \
+         written on {}.\n",
         paths.prediction.display(),
         paths.values.display(),
         run.name,
-        paths.run.parent().map(|folder| folder.display().to_string()).unwrap_or_default(),
         run.verdict,
         commit_note()
     );
@@ -392,12 +741,13 @@ fn write_report(
     let _ = writeln!(
         text,
         "The difference is the predicted gain minus the measured gain. A corner where the two differ by more \
-         than {GAIN_TOLERANCE_DB} dB is a miss, and a miss must be listed in `{}` as `{PENDING_PREFIX}CORNER`.\n",
-        paths.pending.display()
+         than {GAIN_TOLERANCE_DB} dB is a miss, and a miss must be listed in `{}` as `{}CORNER`.\n",
+        paths.pending.display(),
+        Check::Gain.key()
     );
     let _ = writeln!(text, "| Corner | Predicted (dB) | Measured (dB) | Difference (dB) | Check |");
     let _ = writeln!(text, "|---|---|---|---|---|");
-    for gain in gains {
+    for gain in of_check(Check::Gain) {
         let _ = writeln!(
             text,
             "| {} | {} | {} | {:+.2} | {} |",
@@ -408,17 +758,49 @@ fn write_report(
             gain.verdict()
         );
     }
-    let unknown: Vec<&String> = stale.iter().filter(|corner| !corners.contains(corner)).collect();
+
+    // delay table
+    let _ = writeln!(text, "\n## Delay\n");
+    let _ = writeln!(
+        text,
+        "The delay at a corner is the greatest over both edges and both common-mode voltages. The difference is \
+         the predicted delay minus the measured delay, in percent of the measured delay. A corner where the two \
+         differ by more than {DELAY_TOLERANCE_PERCENT}% is a miss, and a miss must be listed in `{}` as `{}CORNER`. \
+         The sizer also predicts the delay at crossings that signoff does not run, and those are given under \
+         Predictions only.\n",
+        paths.pending.display(),
+        Check::Delay.key()
+    );
+    let _ = writeln!(text, "| Corner | Predicted | Measured | Unit | Difference (%) | Check |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for delay in of_check(Check::Delay) {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {:+.2} | {} |",
+            delay.corner,
+            number(delay.predicted),
+            number(delay.measured),
+            delay.unit,
+            delay.difference(),
+            delay.verdict()
+        );
+    }
+    let mut unknown: Vec<String> = Vec::new();
+    for entry in findings.listed.iter().filter(|entry| !corners.contains(&entry.corner)) {
+        let key = format!("{}{}", entry.check.key(), entry.corner);
+        if !unknown.contains(&key) {
+            unknown.push(key);
+        }
+    }
     if !unknown.is_empty() {
-        let names: Vec<&str> = unknown.iter().map(|corner| corner.as_str()).collect();
-        let _ = writeln!(text, "\nThe pending file also lists corners that neither file has ({}).", names.join(", "));
+        let _ = writeln!(text, "\nThe pending file also lists corners that neither file has ({}).", unknown.join(", "));
     }
 
     // other measured rows
     let _ = writeln!(text, "\n## Other rows\n");
     let _ = writeln!(text, "| Row | Corner | Predicted | Measured | Unit |");
     let _ = writeln!(text, "|---|---|---|---|---|");
-    for row in MEASURED_ROWS.iter().filter(|row| **row != "gain") {
+    for row in MEASURED_ROWS.iter().filter(|row| **row != "gain" && **row != "delay") {
         for corner in corners {
             let predicted = worst_predicted(&paths.prediction, prediction, row, corner)?;
             let measured = worst_measured(&paths.values, values, row, corner)?;
@@ -438,17 +820,57 @@ fn write_report(
             let _ = writeln!(
                 text,
                 "| {row} | {corner} | {} | {} | {unit} |",
-                cell(&predicted, "not predicted"),
+                cell(&predicted, NOT_PREDICTED),
                 cell(&measured, "not measured")
             );
         }
     }
 
+    // planted faults
+    let _ = writeln!(text, "\n## Planted faults\n");
+    if findings.faults.is_empty() {
+        let _ = writeln!(text, "`{}` plants no fault.", findings.config.display());
+    } else {
+        let _ = writeln!(
+            text,
+            "Signoff plants each fault of `{}` in a copy of the project and runs the row that must catch it. The \
+             verdict is signoff's own, read from `{}`, and the measured figure is the worst that the fault run \
+             found, read from `{run_folder}/faults/NAME/run/report.json`. The predicted figure is the worst over the \
+             corners of the prediction, which is the least CMRR with a plain tail, the greatest offset with the \
+             narrowed load and the greatest delay with the sink bias halved. A fault that a command must catch has \
+             no figure, so the text that signoff printed is given instead, as it is for a fault whose build failed.\n",
+            findings.config.display(),
+            paths.run.display()
+        );
+        let _ = writeln!(text, "| Fault | Must fail | Predicted | Measured | Where | Verdict |");
+        let _ = writeln!(text, "|---|---|---|---|---|---|");
+        for fault in findings.faults {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} |",
+                fault.name,
+                escaped(&fault.target),
+                fault.predicted,
+                escaped(&fault.measured),
+                escaped(&fault.place),
+                fault.verdict
+            );
+        }
+    }
+
     // prediction-only rows
-    let only: Vec<&Figure> = prediction.figures.iter().filter(|figure| !measured_kind(&figure.row)).collect();
+    let only: Vec<&Figure> = prediction
+        .figures
+        .iter()
+        .filter(|figure| !measured_kind(&figure.row) || !corners.contains(&figure.corner))
+        .collect();
     if !only.is_empty() {
         let _ = writeln!(text, "\n## Predictions only\n");
-        let _ = writeln!(text, "The rows below are not measured by signoff, so only the prediction is given.\n");
+        let _ = writeln!(
+            text,
+            "The rows below are not measured by signoff, or lie at a crossing that signoff does not run, so only \
+             the prediction is given.\n"
+        );
         let _ = writeln!(text, "| Row | Corner | Condition | Predicted | Unit |");
         let _ = writeln!(text, "|---|---|---|---|---|");
         for figure in only {
@@ -476,63 +898,58 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     let listed = read_pending(&paths.pending)?;
     let limits = jolly_pair::limits::read(&paths.limits)?;
 
-    // gather corners, demanding gain at each
-    let mut corners = corners_of(&values);
-    for corner in corners_of(&prediction) {
-        if !corners.contains(&corner) {
-            corners.push(corner);
-        }
-    }
-    let mut gains = Vec::new();
-    for corner in &corners {
-        let predicted = worst_predicted(&paths.prediction, &prediction, "gain", corner)?
-            .ok_or_else(|| Error::file(&paths.prediction, format!("has no gain row at {corner}")))?;
-        let measured = worst_measured(&paths.values, &values, "gain", corner)?
-            .ok_or_else(|| Error::file(&paths.values, format!("has no gain row at {corner}")))?;
-        if predicted.unit != measured.unit {
-            return Err(Error::file(
-                &paths.prediction,
-                format!("gain at {corner} is in {}, but signoff measured it in {}", predicted.unit, measured.unit),
-            ));
-        }
-        let reason = listed.iter().find(|(listed_corner, _)| listed_corner == corner).map(|(_, reason)| reason.clone());
-        gains.push(GainCorner {
-            corner: corner.clone(),
-            predicted: predicted.value,
-            measured: measured.value,
-            listed: reason,
-        });
-    }
-
-    // compare gain at each corner
-    for gain in &gains {
-        println!(
-            "gain at {}: predicted {:.2} dB, measured {:.2} dB, difference {:+.2} dB, {}",
-            gain.corner,
-            gain.predicted,
-            gain.measured,
-            gain.difference(),
-            gain.verdict()
-        );
-    }
-    let unlisted: Vec<String> =
-        gains.iter().filter(|gain| gain.misses() && gain.listed.is_none()).map(|gain| gain.corner.clone()).collect();
-    let mut stale: Vec<String> = Vec::new();
-    for (corner, _) in &listed {
-        let misses = gains.iter().any(|gain| &gain.corner == corner && gain.misses());
-        if !misses && !stale.contains(corner) {
-            stale.push(corner.clone());
-        }
-    }
-
     // build the datasheet and the model
     let delay = datasheet::worst_delay(&paths.run, &run, &limits)?;
     let model = datasheet::verilog(&run, &paths.run, &delay)?;
     let inputs = datasheet::Inputs { run: &paths.run, limits: &paths.limits, verilog: &paths.verilog };
     let sheet = datasheet::datasheet(&inputs, &run, &limits, &delay, &commit_note())?;
 
+    // gather the corners that signoff ran, demanding gain and delay at each
+    let mut corners = corners_of(&values);
+    for figure in prediction.figures.iter().filter(|figure| figure.row == Check::Gain.row()) {
+        if !corners.contains(&figure.corner) {
+            corners.push(figure.corner.clone());
+        }
+    }
+    let mut comparisons = Vec::new();
+    for check in [Check::Gain, Check::Delay] {
+        for corner in &corners {
+            comparisons.push(compare(paths, &prediction, &values, &listed, check, corner)?);
+        }
+    }
+
+    // read the planted faults and their runs
+    let (config, faults) = read_faults(paths, &run.name, &prediction)?;
+    println!("read {} planted faults of {} and their runs", faults.len(), config.display());
+
+    // report each comparison and fault
+    for comparison in &comparisons {
+        let unit = if comparison.check == Check::Gain { " dB" } else { "%" };
+        println!(
+            "{} at {}: predicted {:.2} {}, measured {:.2} {}, difference {:+.2}{unit}, {}",
+            comparison.check.row(),
+            comparison.corner,
+            comparison.predicted,
+            comparison.unit,
+            comparison.measured,
+            comparison.unit,
+            comparison.difference(),
+            comparison.verdict()
+        );
+    }
+    for fault in &faults {
+        let place = if fault.place.is_empty() { String::new() } else { format!(" at {}", fault.place) };
+        println!(
+            "fault {} ({}): predicted {}, measured {}{place}, {}",
+            fault.name, fault.target, fault.predicted, fault.measured, fault.verdict
+        );
+    }
+    let problems = problems(&paths.pending, &comparisons, &listed);
+
     // write the table, the datasheet and the model
-    let text = write_report(paths, &prediction, &values, &run, &gains, &stale, &corners)?;
+    let findings =
+        Findings { comparisons: &comparisons, listed: &listed, corners: &corners, config: &config, faults: &faults };
+    let text = write_report(paths, &prediction, &values, &run, &findings)?;
     for (path, text) in [(&paths.out, text), (&paths.datasheet, sheet), (&paths.verilog, model)] {
         if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
             fs::create_dir_all(parent).map_err(|error| Error::file(parent, error))?;
@@ -542,23 +959,11 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     }
     println!("model delay {} ns on both edges, signoff's worst delay in {}", delay.nanoseconds(), paths.run.display());
 
-    // judge the gain check
-    let mut problems = Vec::new();
-    if !unlisted.is_empty() {
-        problems
-            .push(format!("gain misses by more than {GAIN_TOLERANCE_DB} dB at {}, not listed", unlisted.join(", ")));
-    }
-    if !stale.is_empty() {
-        problems.push(format!(
-            "{} lists {PENDING_PREFIX} rows for {}, where gain does not miss",
-            paths.pending.display(),
-            stale.join(", ")
-        ));
-    }
+    // judge the gain and delay checks
     if problems.is_empty() {
-        println!("gain check passed at {} corners", gains.len());
+        println!("gain and delay checks passed at {} corners", corners.len());
         Ok(())
     } else {
-        Err(Error(format!("gain check failed: {}", problems.join("; "))))
+        Err(Error(format!("prediction check failed: {}", problems.join("; "))))
     }
 }

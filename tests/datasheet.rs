@@ -9,7 +9,10 @@ use common::{reversed, table_row};
 
 use jolly_pair::comparator::PORTS;
 
-const RUN: &str = "tests/cases/datasheet_run.json";
+// The run lies in a fixture project, with built/ in place of build/ because git ignores every build/ folder.
+const PROJECT: &str = "tests/cases/datasheet_project";
+const RUN: &str = "tests/cases/datasheet_project/built/signoff/comparator/report.json";
+const RUN_IN_PROJECT: &str = "built/signoff/comparator/report.json";
 const VALUES: &str = "tests/cases/datasheet_values.csv";
 const PREDICTION: &str = "tests/cases/datasheet_prediction.csv";
 const LIMITS: &str = "signoff/comparator.limits.toml";
@@ -58,6 +61,20 @@ fn report(prediction: &Path, values: &Path, run: &Path, limits: &Path, folder: &
 
 fn fixture(folder: &Path) -> Outcome {
     report(Path::new(PREDICTION), Path::new(VALUES), Path::new(RUN), Path::new(LIMITS), folder)
+}
+
+// Copy the fixture project into a scratch folder
+fn copy_tree(source: &Path, target: &Path) {
+    fs::create_dir_all(target).unwrap();
+    for entry in fs::read_dir(source).unwrap() {
+        let entry = entry.unwrap();
+        let to = target.join(entry.file_name());
+        if entry.path().is_dir() {
+            copy_tree(&entry.path(), &to);
+        } else {
+            fs::copy(entry.path(), &to).unwrap();
+        }
+    }
 }
 
 // Write a values file under signoff's header
@@ -162,7 +179,9 @@ fn signoff_verdicts_are_copied() {
     for (name, gain, psrr) in [("as_run", "met", "met (stretch)"), ("failed", "missed", "missed (stretch)")] {
         println!("verdicts {name}: gain {gain}, psrr {psrr}");
         let folder = scratch(&format!("verdict_{name}"));
-        let run = folder.join("report.json");
+        let project = folder.join("project");
+        copy_tree(Path::new(PROJECT), &project);
+        let run = project.join(RUN_IN_PROJECT);
         let changed = if name == "failed" {
             text.replace(gain_pass, "\"name\": \"gain\",\n     \"status\": \"fail\"").replace(psrr_met, "stretch row psrr, missed:")
         } else {

@@ -1,4 +1,4 @@
-// Prediction table and gain check
+// Prediction tables, gain and delay checks, and fault table
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -7,10 +7,13 @@ use std::process::Command;
 mod common;
 use common::{reversed, table_row};
 
-const RUN: &str = "tests/cases/report_run.json";
+// The fault fixture mirrors a project, with built/ in place of build/ because git ignores every build/ folder.
+const FAULTS: &str = "tests/cases/report_faults";
+const RUN: &str = "tests/cases/report_faults/built/signoff/comparator/report.json";
 const PENDING_NONE: &str = "tests/cases/report_pending_none";
 const PENDING_TT: &str = "tests/cases/report_pending_tt";
-const GAIN_VALUES: &str = "tests/cases/report_gain_values.csv";
+const PENDING_DELAY_TT: &str = "tests/cases/report_pending_delay_tt";
+const TT_VALUES: &str = "tests/cases/report_tt_values.csv";
 
 struct Outcome {
     passed: bool,
@@ -27,6 +30,10 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn report(prediction: &Path, values: &Path, pending: &Path, folder: &Path) -> Outcome {
+    report_from_run(prediction, values, pending, Path::new(RUN), folder)
+}
+
+fn report_from_run(prediction: &Path, values: &Path, pending: &Path, run: &Path, folder: &Path) -> Outcome {
     let out = folder.join("prediction.md");
     let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
         .arg("report")
@@ -35,7 +42,7 @@ fn report(prediction: &Path, values: &Path, pending: &Path, folder: &Path) -> Ou
         .arg("--values")
         .arg(values)
         .arg("--run")
-        .arg(RUN)
+        .arg(run)
         .arg("--pending")
         .arg(pending)
         .arg("--out")
@@ -58,14 +65,42 @@ fn report(prediction: &Path, values: &Path, pending: &Path, folder: &Path) -> Ou
     outcome
 }
 
-// Write a prediction with one gain row at tt
-fn gain_prediction(folder: &Path, gain: f64) -> PathBuf {
+// Write a prediction at tt with one gain row and a worst delay
+fn tt_prediction(folder: &Path, gain: f64, delay: f64) -> PathBuf {
     let path = folder.join("prediction.csv");
     let text = format!(
-        "# Test case in the form that jolly-pair size writes\nrow,corner,condition,value,unit\ngain,tt_3v3_27,vcm=0.9,{gain},dB\n"
+        "# Test case in the form that jolly-pair size writes\n\
+         row,corner,condition,value,unit\n\
+         gain,tt_3v3_27,vcm=0.9,{gain},dB\n\
+         delay,tt_3v3_27,vcm=0.9 rise,1.25,us\n\
+         delay,tt_3v3_27,vcm=0.9 fall,{delay},us\n\
+         delay,tt_3v3_27,vcm=1.5 rise,1.0,us\n\
+         delay,tt_3v3_27,vcm=1.5 fall,3.0,us\n\
+         delay,sf_3.6_125,vcm=0.9 fall,9.0,us\n"
     );
     fs::write(&path, text).unwrap();
     path
+}
+
+// Cut the section under a heading, up to the next heading
+fn section<'a>(text: &'a str, heading: &str) -> &'a str {
+    let start = text.find(&format!("## {heading}\n")).unwrap_or_else(|| panic!("no section '{heading}'"));
+    let rest = &text[start..];
+    rest[3..].find("\n## ").map_or(rest, |end| &rest[..end + 3])
+}
+
+// Copy the fault fixture into a scratch project
+fn copy_tree(source: &Path, target: &Path) {
+    fs::create_dir_all(target).unwrap();
+    for entry in fs::read_dir(source).unwrap() {
+        let entry = entry.unwrap();
+        let to = target.join(entry.file_name());
+        if entry.path().is_dir() {
+            copy_tree(&entry.path(), &to);
+        } else {
+            fs::copy(entry.path(), &to).unwrap();
+        }
+    }
 }
 
 fn assert_refused(outcome: &Outcome, named: &str) {
@@ -84,11 +119,35 @@ fn gain_difference_just_past_three_db_misses_in_both_signs() {
     ] {
         println!("predicted gain {gain} dB against a measured 80 dB");
         let folder = scratch(name);
-        let prediction = gain_prediction(&folder, gain);
-        let outcome = report(&prediction, Path::new(GAIN_VALUES), Path::new(PENDING_NONE), &folder);
+        let prediction = tt_prediction(&folder, gain, 4.0);
+        let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_NONE), &folder);
         assert_eq!(outcome.passed, !misses, "{name}");
-        let row = table_row(outcome.report.as_deref().expect("the report is written anyway"), "| tt_3v3_27 |");
+        let text = outcome.report.expect("the report is written anyway");
+        let row = table_row(section(&text, "Gain"), "| tt_3v3_27 |");
         assert_eq!(row[4], if misses { "miss" } else { "within 3 dB" }, "{name}");
+    }
+}
+
+#[test]
+fn delay_difference_just_past_five_percent_misses_in_both_signs() {
+    for (name, delay, difference, misses) in [
+        ("above_5_01", 4.2004, "+5.01", true),
+        ("above_4_99", 4.1996, "+4.99", false),
+        ("below_5_01", 3.7996, "-5.01", true),
+        ("below_4_99", 3.8004, "-4.99", false),
+    ] {
+        println!("predicted worst delay {delay} us against a measured 4 us");
+        let folder = scratch(&format!("delay_{name}"));
+        let prediction = tt_prediction(&folder, 80.0, delay);
+        let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_NONE), &folder);
+        assert_eq!(outcome.passed, !misses, "{name}");
+        if misses {
+            assert!(outcome.stderr.contains("delay misses by more than 5% at tt_3v3_27, not listed"), "{name}");
+        }
+        let text = outcome.report.expect("the report is written anyway");
+        let row = table_row(section(&text, "Delay"), "| tt_3v3_27 |");
+        assert_eq!(row[1..4], [format!("{delay:.2}").as_str(), "4.00", "us"], "{name}");
+        assert_eq!(row[4..6], [difference, if misses { "miss" } else { "within 5%" }], "{name}");
     }
 }
 
@@ -109,16 +168,16 @@ fn worst_does_not_depend_on_row_order() {
                 reversed("tests/cases/report_worst_values.csv", &folder),
             )
         };
-        let outcome = report(&prediction, &values, Path::new(PENDING_NONE), &folder);
-        assert!(outcome.passed);
+        let outcome = report(&prediction, &values, Path::new(PENDING_DELAY_TT), &folder);
+        assert!(outcome.passed, "{}", outcome.stderr);
         let text = outcome.report.unwrap();
         let rows = (
-            table_row(&text, "| tt_3v3_27 |"),
-            table_row(&text, "| delay | tt_3v3_27 |"),
+            table_row(section(&text, "Gain"), "| tt_3v3_27 |"),
+            table_row(section(&text, "Delay"), "| tt_3v3_27 |"),
             table_row(&text, "| offset | tt_3v3_27 |"),
         );
         assert_eq!(rows.0[1..3], ["81.75", "80.25"], "least gain");
-        assert_eq!(rows.1[2..4], ["3.50", "3.25"], "greatest delay");
+        assert_eq!(rows.1[1..6], ["3.50", "3.25", "us", "+7.69", "miss, listed as pending"], "greatest delay");
         assert_eq!(rows.2[2..4], ["2.75", "2.95"], "greatest |mean| + 3 sigma");
         tables.push(rows);
     }
@@ -126,7 +185,43 @@ fn worst_does_not_depend_on_row_order() {
 }
 
 #[test]
+fn delay_worst_over_edges_and_vcm_does_not_depend_on_row_order() {
+    let mut tables = Vec::new();
+    for order in ["forward", "reversed"] {
+        println!("delay rows in {order} order");
+        let folder = scratch(&format!("delay_worst_{order}"));
+        let (prediction, values) = if order == "forward" {
+            (
+                PathBuf::from("tests/cases/report_delay_prediction.csv"),
+                PathBuf::from("tests/cases/report_delay_values.csv"),
+            )
+        } else {
+            (
+                reversed("tests/cases/report_delay_prediction.csv", &folder),
+                reversed("tests/cases/report_delay_values.csv", &folder),
+            )
+        };
+        let outcome = report(&prediction, &values, Path::new(PENDING_NONE), &folder);
+        assert!(outcome.passed, "the crossings must not be compared: {}", outcome.stderr);
+        let text = outcome.report.unwrap();
+        let delay = section(&text, "Delay");
+        let rows = (table_row(delay, "| tt_3v3_27 |"), table_row(delay, "| ss_2v7_m40 |"));
+        assert_eq!(rows.0[1..6], ["3.62", "3.50", "us", "+3.57", "within 5%"]);
+        assert_eq!(rows.1[1..6], ["2.30", "2.25", "us", "+2.22", "within 5%"]);
+        assert!(!delay.contains("sf_"), "a crossing has no delay row beside a measurement");
+
+        // check that the crossings are listed as predictions only
+        let only = section(&text, "Predictions only");
+        assert_eq!(table_row(only, "| delay | sf_3.6_125 |")[3], "9.00");
+        assert_eq!(table_row(only, "| delay | sf_2.7_-40 |")[3], "1.00");
+        tables.push(rows);
+    }
+    assert_eq!(tables[0], tables[1]);
+}
+
+#[test]
 fn missing_values_file_is_refused() {
+    println!("values file that does not exist");
     let folder = scratch("missing_values");
     let absent = folder.join("absent_values.csv");
     let outcome = report(Path::new("tests/cases/report_prediction.csv"), &absent, Path::new(PENDING_NONE), &folder);
@@ -135,6 +230,7 @@ fn missing_values_file_is_refused() {
 
 #[test]
 fn garbled_values_file_is_refused() {
+    println!("values file with a short line");
     let folder = scratch("garbled_values");
     let garbled = "tests/cases/report_garbled_values.csv";
     let outcome =
@@ -144,7 +240,19 @@ fn garbled_values_file_is_refused() {
 }
 
 #[test]
+fn garbled_delay_value_is_refused() {
+    println!("values file with a delay that is no number");
+    let folder = scratch("garbled_delay");
+    let garbled = "tests/cases/report_garbled_delay_values.csv";
+    let prediction = tt_prediction(&folder, 81.0, 4.0);
+    let outcome = report(&prediction, Path::new(garbled), Path::new(PENDING_NONE), &folder);
+    assert_refused(&outcome, garbled);
+    assert!(outcome.stderr.contains("line 4: value '4.0 us' is not a finite number"));
+}
+
+#[test]
 fn empty_values_file_is_refused() {
+    println!("values file that is empty");
     let folder = scratch("empty_values");
     let empty = folder.join("empty_values.csv");
     fs::write(&empty, "").unwrap();
@@ -153,7 +261,19 @@ fn empty_values_file_is_refused() {
 }
 
 #[test]
+fn values_without_delay_at_a_corner_are_refused() {
+    println!("values file with gain but no delay at tt");
+    let folder = scratch("no_measured_delay");
+    let values = "tests/cases/report_gain_values.csv";
+    let prediction = tt_prediction(&folder, 81.0, 4.0);
+    let outcome = report(&prediction, Path::new(values), Path::new(PENDING_NONE), &folder);
+    assert_refused(&outcome, values);
+    assert!(outcome.stderr.contains("has no delay row at tt_3v3_27"));
+}
+
+#[test]
 fn missing_prediction_file_is_refused() {
+    println!("prediction file that does not exist");
     let folder = scratch("missing_prediction");
     let absent = folder.join("absent_prediction.csv");
     let outcome =
@@ -163,15 +283,17 @@ fn missing_prediction_file_is_refused() {
 
 #[test]
 fn garbled_prediction_file_is_refused() {
+    println!("prediction file with a NaN");
     let folder = scratch("garbled_prediction");
     let garbled = "tests/cases/report_garbled_prediction.csv";
-    let outcome = report(Path::new(garbled), Path::new(GAIN_VALUES), Path::new(PENDING_NONE), &folder);
+    let outcome = report(Path::new(garbled), Path::new(TT_VALUES), Path::new(PENDING_NONE), &folder);
     assert_refused(&outcome, garbled);
     assert!(outcome.stderr.contains("not a finite number"));
 }
 
 #[test]
 fn prediction_without_gain_at_a_measured_corner_is_refused() {
+    println!("prediction without gain at ss");
     let folder = scratch("no_gain");
     let prediction = "tests/cases/report_prediction_no_gain.csv";
     let outcome = report(
@@ -185,48 +307,96 @@ fn prediction_without_gain_at_a_measured_corner_is_refused() {
 }
 
 #[test]
+fn prediction_without_delay_at_a_measured_corner_is_refused() {
+    println!("prediction with a delay at a crossing only");
+    let folder = scratch("no_predicted_delay");
+    let prediction = "tests/cases/report_prediction_no_delay.csv";
+    let outcome = report(Path::new(prediction), Path::new(TT_VALUES), Path::new(PENDING_NONE), &folder);
+    assert_refused(&outcome, prediction);
+    assert!(outcome.stderr.contains("has no delay row at tt_3v3_27"));
+}
+
+#[test]
 fn unlisted_miss_fails() {
+    println!("gain miss at tt, not listed");
     let folder = scratch("unlisted");
-    let prediction = gain_prediction(&folder, 84.0);
-    let outcome = report(&prediction, Path::new(GAIN_VALUES), Path::new(PENDING_NONE), &folder);
+    let prediction = tt_prediction(&folder, 84.0, 4.0);
+    let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_NONE), &folder);
     assert!(!outcome.passed);
-    assert!(outcome.stderr.contains("tt_3v3_27, not listed"));
+    assert!(outcome.stderr.contains("gain misses by more than 3 dB at tt_3v3_27, not listed"));
     assert!(outcome.report.is_some(), "the report is written anyway");
 }
 
 #[test]
 fn listed_miss_passes() {
+    println!("gain miss at tt, listed");
     let folder = scratch("listed");
-    let prediction = gain_prediction(&folder, 84.0);
-    let outcome = report(&prediction, Path::new(GAIN_VALUES), Path::new(PENDING_TT), &folder);
-    assert!(outcome.passed);
-    let row = table_row(&outcome.report.unwrap(), "| tt_3v3_27 |");
-    assert_eq!(row[4], "miss, listed as pending");
+    let prediction = tt_prediction(&folder, 84.0, 4.0);
+    let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_TT), &folder);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    let text = outcome.report.unwrap();
+    assert_eq!(table_row(section(&text, "Gain"), "| tt_3v3_27 |")[4], "miss, listed as pending");
 }
 
 #[test]
 fn stale_listed_row_fails() {
+    println!("gain row listed at tt without a miss");
     let folder = scratch("stale");
-    let prediction = gain_prediction(&folder, 81.0);
-    let outcome = report(&prediction, Path::new(GAIN_VALUES), Path::new(PENDING_TT), &folder);
+    let prediction = tt_prediction(&folder, 81.0, 4.0);
+    let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_TT), &folder);
     assert!(!outcome.passed);
     assert!(outcome.stderr.contains("jolly-pair:prediction: rows for tt_3v3_27, where gain does not miss"));
     assert!(outcome.report.is_some(), "the report is written anyway");
 }
 
 #[test]
-fn committed_fixture_writes_the_gain_table() {
+fn listed_delay_miss_passes() {
+    println!("delay miss at tt, listed as a delay row");
+    let folder = scratch("listed_delay");
+    let prediction = tt_prediction(&folder, 81.0, 4.5);
+    let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_DELAY_TT), &folder);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    let text = outcome.report.unwrap();
+    assert_eq!(table_row(section(&text, "Delay"), "| tt_3v3_27 |")[4..6], ["+12.50", "miss, listed as pending"]);
+    assert_eq!(table_row(section(&text, "Gain"), "| tt_3v3_27 |")[4], "within 3 dB");
+}
+
+#[test]
+fn delay_miss_listed_as_a_gain_row_fails() {
+    println!("delay miss at tt, listed as a gain row only");
+    let folder = scratch("delay_listed_as_gain");
+    let prediction = tt_prediction(&folder, 81.0, 4.5);
+    let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_TT), &folder);
+    assert!(!outcome.passed);
+    assert!(outcome.stderr.contains("delay misses by more than 5% at tt_3v3_27, not listed"));
+    assert!(outcome.stderr.contains("where gain does not miss"));
+}
+
+#[test]
+fn stale_delay_row_fails() {
+    println!("delay row listed at tt without a miss");
+    let folder = scratch("stale_delay");
+    let prediction = tt_prediction(&folder, 81.0, 4.0);
+    let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_DELAY_TT), &folder);
+    assert!(!outcome.passed);
+    assert!(outcome.stderr.contains("jolly-pair:prediction:delay: rows for tt_3v3_27, where delay does not miss"));
+    assert!(outcome.report.is_some(), "the report is written anyway");
+}
+
+#[test]
+fn committed_fixture_writes_the_gain_and_delay_tables() {
+    println!("three corners from the committed fixtures, delay misses at tt and ff listed");
     let folder = scratch("end_to_end");
     let outcome = report(
         Path::new("tests/cases/report_prediction.csv"),
         Path::new("tests/fixtures/values_first_benches.csv"),
-        Path::new(PENDING_NONE),
+        Path::new("tests/cases/report_pending_delay_tt_ff"),
         &folder,
     );
     assert!(outcome.passed, "{}", outcome.stderr);
     let text = outcome.report.unwrap();
     assert!(text.starts_with("<!-- Generated by jolly-pair report"));
-    assert!(text.contains("`signoff run signoff/comparator.toml`") && text.contains("verdict PASS"));
+    assert!(text.contains("`signoff run signoff/comparator.toml`") && text.contains("verdict FAIL"));
 
     // check the gain table
     for (corner, predicted, measured, difference) in [
@@ -234,13 +404,156 @@ fn committed_fixture_writes_the_gain_table() {
         ("ss_2v7_m40", "78.90", "79.11", "-0.21"),
         ("ff_3v6_125", "82.00", "81.84", "+0.16"),
     ] {
-        let row = table_row(&text, &format!("| {corner} |"));
+        let row = table_row(section(&text, "Gain"), &format!("| {corner} |"));
         assert_eq!(row[1..5], [predicted, measured, difference, "within 3 dB"], "{corner}");
     }
 
+    // check the delay table
+    for (corner, predicted, measured, difference, check) in [
+        ("tt_3v3_27", "3.00", "3.19", "-6.09", "miss, listed as pending"),
+        ("ss_2v7_m40", "2.30", "2.38", "-3.52", "within 5%"),
+        ("ff_3v6_125", "3.60", "3.83", "-5.99", "miss, listed as pending"),
+    ] {
+        let row = table_row(section(&text, "Delay"), &format!("| {corner} |"));
+        assert_eq!(row[1..6], [predicted, measured, "us", difference, check], "{corner}");
+    }
+
     // check the other rows and the predictions only
-    assert_eq!(table_row(&text, "| delay | ff_3v6_125 |")[2..4], ["3.60", "3.83"]);
+    assert!(!section(&text, "Other rows").contains("| delay |"), "delay has its own table");
     assert_eq!(table_row(&text, "| offset | ss_2v7_m40 |")[2..4], ["2.65", "3.09"]);
     assert_eq!(table_row(&text, "| cmrr | ss_2v7_m40 |")[2..4], ["76.40", "78.56"]);
     assert_eq!(table_row(&text, "| delay_bias_halved | ff_3v6_125 |")[3], "6.10");
+}
+
+#[test]
+fn fault_table_reads_each_fault_run() {
+    let prediction = format!("{FAULTS}/prediction.csv");
+    let mut tables = Vec::new();
+    for order in ["forward", "reversed"] {
+        println!("fault predictions in {order} order");
+        let folder = scratch(&format!("faults_{order}"));
+        let prediction = if order == "forward" { PathBuf::from(&prediction) } else { reversed(&prediction, &folder) };
+        let outcome = report(&prediction, Path::new(TT_VALUES), Path::new(PENDING_NONE), &folder);
+        assert!(outcome.passed, "{}", outcome.stderr);
+        let text = outcome.report.unwrap();
+        let faults = section(&text, "Planted faults").to_string();
+        assert!(faults.contains(&format!("`{FAULTS}/signoff/comparator.toml`")));
+
+        // check each row against the fixture
+        for expected in [
+            [
+                "tail_cascode_removed",
+                "spec:cmrr",
+                "50.25 dB at ss_2v7_m40",
+                "55.25 dB",
+                "ss_2v7_m40 sample 7",
+                "caught",
+            ],
+            [
+                "load_pmos_narrow",
+                "spec:offset",
+                "13.50 mV at ff_3v6_125",
+                "-12.50 mV",
+                "ff_3v6_125 vcm=0.9, 3sigma of 30 samples",
+                "caught",
+            ],
+            [
+                "second_stage_bias_halved",
+                "spec:delay",
+                "4.75 us at ff_3v6_125",
+                "4.50 us",
+                "ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9",
+                "not caught, listed as pending",
+            ],
+            [
+                "guard_ring_deleted",
+                "command `make check-layout`",
+                "not predicted",
+                "the command exited with 2 and printed 'guard ring missing around'",
+                "",
+                "caught",
+            ],
+            ["input_pair_swapped", "spec:offset", "not predicted", "planted only at a release", "", "not planted"],
+        ] {
+            let row = table_row(&faults, &format!("| {} |", expected[0]));
+            assert_eq!(row, expected, "{}", expected[0]);
+        }
+        let failed = table_row(&faults, "| tail_cascode_gate_on_ibias |");
+        assert_eq!(failed[1..3], ["spec:mt_margin", "not predicted"]);
+        assert!(failed[3].starts_with("the fault's build failed"), "signoff's text is shown: {}", failed[3]);
+        assert_eq!(failed[5], "build failed");
+        tables.push(faults);
+    }
+    assert_eq!(tables[0], tables[1]);
+}
+
+#[test]
+fn garbled_fault_text_is_refused() {
+    println!("fault run whose delay text runs the unit into the number");
+    let folder = scratch("garbled_fault");
+    let project = folder.join("project");
+    copy_tree(Path::new(FAULTS), &project);
+    let fault_run = project.join("built/signoff/comparator/faults/second_stage_bias_halved/run/report.json");
+    fs::copy(format!("{FAULTS}/garbled_fault_run.json"), &fault_run).unwrap();
+    let run = project.join("built/signoff/comparator/report.json");
+    let outcome = report_from_run(
+        &project.join("prediction.csv"),
+        Path::new(TT_VALUES),
+        Path::new(PENDING_NONE),
+        &run,
+        &folder,
+    );
+    assert_refused(&outcome, &fault_run.display().to_string());
+    assert!(outcome.stderr.contains("cannot read a figure from '4.5us (at most 5)"));
+}
+
+#[test]
+fn missing_fault_run_report_is_refused() {
+    println!("fault run of load_pmos_narrow without its report.json");
+    let folder = scratch("missing_fault_run");
+    let project = folder.join("project");
+    copy_tree(Path::new(FAULTS), &project);
+    let fault_run = project.join("built/signoff/comparator/faults/load_pmos_narrow/run/report.json");
+    fs::remove_file(&fault_run).unwrap();
+    let run = project.join("built/signoff/comparator/report.json");
+    let outcome = report_from_run(
+        &project.join("prediction.csv"),
+        Path::new(TT_VALUES),
+        Path::new(PENDING_NONE),
+        &run,
+        &folder,
+    );
+    assert_refused(&outcome, &fault_run.display().to_string());
+    assert!(outcome.stderr.contains("the fault run of load_pmos_narrow cannot be read"));
+}
+
+#[test]
+fn fault_run_that_disagrees_with_the_catch_is_refused() {
+    println!("fault run of tail_cascode_removed left from another run");
+    let folder = scratch("stale_fault_run");
+    let project = folder.join("project");
+    copy_tree(Path::new(FAULTS), &project);
+    let fault_run = project.join("built/signoff/comparator/faults/tail_cascode_removed/run/report.json");
+    fs::copy(format!("{FAULTS}/stale_fault_run.json"), &fault_run).unwrap();
+    let run = project.join("built/signoff/comparator/report.json");
+    let outcome = report_from_run(
+        &project.join("prediction.csv"),
+        Path::new(TT_VALUES),
+        Path::new(PENDING_NONE),
+        &run,
+        &folder,
+    );
+    assert_refused(&outcome, &fault_run.display().to_string());
+    assert!(outcome.stderr.contains("says tail_cascode_removed was caught at '55.25 dB"));
+}
+
+#[test]
+fn run_outside_a_build_folder_is_refused() {
+    println!("report.json that lies two folders below the project");
+    let folder = scratch("run_outside");
+    let run = "tests/cases/report_run.json";
+    let prediction = tt_prediction(&folder, 81.0, 4.0);
+    let outcome = report_from_run(&prediction, Path::new(TT_VALUES), Path::new(PENDING_NONE), Path::new(run), &folder);
+    assert_refused(&outcome, run);
+    assert!(outcome.stderr.contains("does not lie in build/signoff/NAME of a project"));
 }
