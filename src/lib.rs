@@ -4,6 +4,7 @@ pub mod comparator;
 pub mod devices;
 pub mod layout;
 pub mod limits;
+pub mod op_bench;
 pub mod pool;
 pub mod sizer;
 pub mod spice;

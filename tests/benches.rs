@@ -3,6 +3,9 @@
 use std::fs;
 use std::path::Path;
 
+use jolly_pair::comparator::{Comparator, Unit};
+use jolly_pair::op_bench;
+use jolly_pair::spice::format_um;
 use jolly_pair::spice::runner::{Deck, Outcome, Runner};
 use jolly_pair::Error;
 
@@ -146,4 +149,118 @@ fn delay_bench_times_both_edges() {
     assert!(near(fall, fall_hand, 0.02 * fall_hand));
     assert!(!near(rise, fall_hand, 0.02 * fall_hand) && !near(fall, rise_hand, 0.02 * rise_hand), "swapped edges fail");
     assert_eq!(outcome.values["delay_us"], vec![rise, fall], "the row sees both edges");
+}
+
+// The output is linear around vdd/2, so the servo settles in one step, and sources set the inner nets.
+const OP_CELL: &str = "\
+.subckt comparator vdd vss inp inn ibias out
+vgate ibias vss dc VGATE
+vtm tm vss dc VTM
+vtail tail vss dc VTAIL
+vcasc vcasc vss dc VCASC
+vo1 o1 vss dc 1.0
+bout out vss v = v(vdd) / 2 + 1e4 * (v(inp) - v(inn))
+.ends comparator
+";
+
+// Put the corner, the parameters, the cell and the replica include in front of the operating-point bench.
+fn run_op(name: &str, cell: &str, include: &str) -> Result<Outcome, Error> {
+    let text = fs::read_to_string("benches/op.sp").unwrap();
+    let path = "$ROOT/cells/comparator_op.inc";
+    assert!(text.contains(path), "the bench includes {path}");
+    let text = text.replace(path, "comparator_op.inc");
+    let (title, body) = text.split_once('\n').unwrap();
+    let corner = ".lib cornerMOShv.lib mos_tt\n.param vdd=3.3 vcm=1.2 ibias=200n cload=1p";
+    let deck = format!("{title}\n{corner}\n{cell}\n{body}");
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("benches");
+    let runner = Runner::new(&root).unwrap();
+    let figures = ["mt_margin_mv", "mtc_margin_mv", "m6_margin_mv"];
+    runner.run(&Deck::new(name, &deck, &figures).with_file("comparator_op.inc", include))
+}
+
+// Read vdss of one unit at a given bias straight from the kit device.
+fn direct_vdss_mv(name: &str, unit: &Unit, drain: f64, gate: f64, source: f64) -> f64 {
+    let deck = format!(
+        "direct vdss of one unit\n.lib cornerMOShv.lib mos_tt\n\
+         vd d 0 dc {drain}\nvg g 0 dc {gate}\nvs s 0 dc {source}\n\
+         xref d g s 0 sg13_hv_nmos w={} l={} ng={}\n.control\nop\nlet vdss_mv = @n.xref.nsg13_hv_nmos[vdss] * 1e3\n\
+         echo \"vdss_mv = $&vdss_mv\"\n.endc\n.end\n",
+        format_um(unit.w_um),
+        format_um(unit.l_um),
+        unit.ng
+    );
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("benches");
+    let runner = Runner::new(&root).unwrap();
+    runner.run(&Deck::new(name, &deck, &["vdss_mv"])).unwrap().value("vdss_mv").unwrap()
+}
+
+#[test]
+fn op_bench_reads_known_margins() {
+    let design = Comparator::hand_sized();
+    let include = op_bench::include(&design, "tests/benches.rs");
+    let unit = |name: &str| design.unit_of(design.group(name).unwrap()).clone();
+    let (gate, tail, cascode, half) = (0.8, 0.9, 1.2, 1.65);
+
+    // MT well above saturation, then in triode
+    for tm in [0.3, 0.02] {
+        let cell = OP_CELL
+            .replace("VGATE", &gate.to_string())
+            .replace("VTM", &tm.to_string())
+            .replace("VTAIL", &tail.to_string())
+            .replace("VCASC", &cascode.to_string());
+        let outcome = run_op(&format!("op_{tm}"), &cell, &include).unwrap();
+        let vdss_mv = |name: &str, drain, gate, source| {
+            direct_vdss_mv(&format!("vdss_{}_{tm}", name.to_lowercase()), &unit(name), drain, gate, source)
+        };
+        let expected = [
+            ("mt_margin_mv", tm * 1e3 - vdss_mv("MT", tm, gate, 0.0)),
+            ("mtc_margin_mv", (tail - tm) * 1e3 - vdss_mv("MTC", tail, cascode, tm)),
+            ("m6_margin_mv", half * 1e3 - vdss_mv("M6", half, gate, 0.0)),
+        ];
+        for (figure, margin) in expected {
+            let measured = outcome.value(figure).unwrap();
+            println!("tm {tm} V: {figure} reads {measured:.3} mV against {margin:.3} mV");
+            assert!(near(measured, margin, 0.01), "{figure} within 10 uV, sign included");
+        }
+    }
+}
+
+#[test]
+fn op_bench_without_a_replica_or_a_settled_servo_prints_nothing() {
+    let cell = OP_CELL
+        .replace("VGATE", "0.8")
+        .replace("VTM", "0.3")
+        .replace("VTAIL", "0.9")
+        .replace("VCASC", "1.2");
+
+    // A design without MTC gets no MTC replica, so the bench must stop.
+    let mut design = Comparator::hand_sized();
+    design.groups.retain(|group| group.name != "MTC");
+    let include = op_bench::include(&design, "tests/benches.rs");
+    assert!(include.contains("MTC is not in this design"));
+    let error = run_op("op_no_cascode", &cell, &include).expect_err("no MTC replica");
+    println!("no MTC replica: {error}");
+
+    // An output stuck at a fifth of the supply can never be held at vdd/2.
+    let stuck = cell.replace("v(vdd) / 2 + 1e4", "v(vdd) / 5 + 0");
+    assert!(stuck.contains("v(vdd) / 5"));
+    let include = op_bench::include(&Comparator::hand_sized(), "tests/benches.rs");
+    let error = run_op("op_stuck", &stuck, &include).expect_err("unsettled servo");
+    println!("unsettled servo: {error}");
+}
+
+#[test]
+fn op_include_follows_each_group_onto_its_nets() {
+    let mut design = Comparator::hand_sized();
+    let include = op_bench::include(&design, "tests/benches.rs");
+    println!("{include}");
+    let expected = ["emt_drain mt_drain 0 xdut.tm 0 1", "emtc_gate mtc_gate 0 xdut.vcasc 0 1", "em6_drain m6_drain 0 out 0 1"];
+    for line in expected {
+        assert!(include.lines().any(|found| found == line), "the include holds '{line}'");
+    }
+
+    // the planted cascode-gate fault moves the replica's gate with it
+    design.groups.iter_mut().find(|group| group.name == "MTC").unwrap().gate = "ibias".into();
+    let include = op_bench::include(&design, "tests/benches.rs");
+    assert!(include.lines().any(|found| found == "emtc_gate mtc_gate 0 ibias 0 1"));
 }

@@ -1,9 +1,12 @@
 // Comparator layout
 
+use std::path::Path;
+
+use gds21::GdsElement;
 use jolly_pair::comparator::{Comparator, Row};
 use jolly_pair::layout::geometry::Rect;
 use jolly_pair::layout::rules::{on_grid, Layer};
-use jolly_pair::layout::{draw, slots};
+use jolly_pair::layout::{draw, slots, writers};
 
 #[test]
 fn matched_rows_are_abba_with_end_dummies() {
@@ -53,5 +56,60 @@ fn one_thick_oxide_region_covers_every_device() {
     assert_eq!(oxide.len(), 1, "one merged ThickGateOx region");
     for activ in layout.drawing.rects.iter().filter(|rect| rect.layer == Layer::Activ) {
         assert!(oxide[0].grown(Layer::Activ, -270).contains(activ), "TGO.a around {activ:?}");
+    }
+}
+
+#[test]
+fn internal_nets_are_named_on_metal1_and_are_no_pins() {
+    let sized = Comparator::load(Path::new("design/comparator.toml")).unwrap();
+    for (name, design) in [("hand", Comparator::hand_sized()), ("sized", sized)] {
+        let layout = draw(&design).unwrap();
+        let internal: Vec<String> = design.nets().into_iter().filter(|net| !design.ports.contains(net)).collect();
+        for net in ["tm", "tail", "vcasc", "o1"] {
+            assert!(internal.iter().any(|found| found == net), "{name}: {net} is an internal net");
+        }
+
+        // each label sits on drawn Metal1 at a Via1 landing
+        let named: Vec<&str> = layout.net_labels.iter().map(|label| label.text.as_str()).collect();
+        println!("{name}: internal nets labelled {named:?}");
+        assert_eq!(named.len(), internal.len(), "{name}: one label a net");
+        for net in &internal {
+            let label = layout.net_labels.iter().find(|label| &label.text == net);
+            let label = label.unwrap_or_else(|| panic!("{name}: net {net} has no label"));
+            let point = Rect::new(Layer::Metal1, label.x, label.y, label.x, label.y);
+            assert_eq!(label.pin.layer, Layer::Metal1, "{name}: {net} is named on Metal1");
+            let drawn = layout.drawing.rects.contains(&label.pin);
+            assert!(drawn && label.pin.contains(&point), "{name}: {net} sits on its drawn shape");
+            let landing = layout.drawing.rects.iter().any(|rect| rect.layer == Layer::Via1 && rect.contains(&point));
+            assert!(landing, "{name}: the label of {net} sits on a landing");
+        }
+
+        // Metal1 text for internal nets, Metal4 text for ports alone
+        let library = writers::gds(&layout);
+        let mut metal1 = Vec::new();
+        let mut metal4 = Vec::new();
+        for element in &library.structs[0].elems {
+            if let GdsElement::GdsTextElem(text) = element {
+                match (text.layer, text.texttype) {
+                    (8, 25) => metal1.push(text.string.clone()),
+                    (50, 25) => metal4.push(text.string.clone()),
+                    other => panic!("{name}: text {} on unexpected layer {other:?}", text.string),
+                }
+            }
+        }
+        metal1.sort();
+        metal4.sort();
+        let mut ports = design.ports.clone();
+        ports.sort();
+        let mut expected = internal.clone();
+        expected.sort();
+        assert_eq!(metal1, expected, "{name}: Metal1 text names the internal nets");
+        assert_eq!(metal4, ports, "{name}: Metal4 text names the ports");
+
+        // LEF pins are the ports alone
+        let lef = writers::lef(&layout);
+        let mut pins: Vec<String> = lef.macros[0].pins.iter().map(|pin| pin.name.clone()).collect();
+        pins.sort();
+        assert_eq!(pins, ports, "{name}: no internal net becomes a LEF pin");
     }
 }

@@ -48,6 +48,8 @@ pub struct Layout {
     pub width: i32,
     pub height: i32,
     pub rows: Vec<(Row, Vec<Slot>)>,
+    // Metal1 names of the internal nets, which are neither ports nor LEF pins
+    pub net_labels: Vec<Label>,
 }
 
 // Interleave the two groups of a matched row as ABBA and put a dummy at each end.
@@ -329,6 +331,20 @@ pub fn draw(design: &Comparator) -> Result<Layout, Error> {
         }
     }
 
+    // Name every internal net on the Metal1 under one of its landings, so the extracted netlist keeps its name.
+    let mut net_labels = Vec::new();
+    for net in nets.iter().filter(|net| !design.ports.contains(net)) {
+        let Some(stub) = channels.iter().flat_map(|channel| channel.stubs.iter()).find(|stub| &stub.net == net) else {
+            return Err(Error(format!("net {net} has no landing to label")));
+        };
+        let point = Rect::new(Layer::Metal1, stub.x, stub.y, stub.x, stub.y);
+        let under = |rect: &&Rect| rect.layer == Layer::Metal1 && rect.contains(&point);
+        let Some(metal) = drawing.rects.iter().find(under) else {
+            return Err(Error(format!("net {net} has no Metal1 under its landing at ({}, {})", stub.x, stub.y)));
+        };
+        net_labels.push(Label { text: net.clone(), x: stub.x, y: stub.y, pin: *metal });
+    }
+
     // cover every hv device with one thick oxide region
     let everything = drawing.bounds(&[]).expect("the layout has shapes");
     let oxide = everything.grown(Layer::ThickGateOx, 500);
@@ -337,11 +353,19 @@ pub fn draw(design: &Comparator) -> Result<Layout, Error> {
     // move the lower left corner to the origin
     let mut placed = Drawing::default();
     placed.extend(&drawing, -oxide.x0, -oxide.y0);
+    let net_labels = net_labels
+        .into_iter()
+        .map(|label| {
+            let pin = label.pin.moved(-oxide.x0, -oxide.y0);
+            Label { x: label.x - oxide.x0, y: label.y - oxide.y0, pin, ..label }
+        })
+        .collect();
     Ok(Layout {
         cell: design.cell.clone(),
         drawing: placed,
         width: oxide.x1 - oxide.x0,
         height: oxide.y1 - oxide.y0,
         rows,
+        net_labels,
     })
 }

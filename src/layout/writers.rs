@@ -12,6 +12,8 @@ use super::rules::{Layer, PIN_METAL4, TEXT_METAL4};
 use super::Layout;
 use crate::Error;
 
+pub const TEXT_METAL1: (i16, i16) = (8, 25);
+
 fn boundary(layer: (i16, i16), x0: i32, y0: i32, x1: i32, y1: i32) -> GdsElement {
     GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.0,
@@ -35,6 +37,17 @@ pub fn gds(layout: &Layout) -> GdsLibrary {
             string: label.text.clone(),
             layer: TEXT_METAL4.0,
             texttype: TEXT_METAL4.1,
+            xy: GdsPoint::new(label.x, label.y),
+            ..Default::default()
+        }));
+    }
+
+    // Name the internal nets with Metal1 text alone, which marks no pin.
+    for label in &layout.net_labels {
+        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: TEXT_METAL1.0,
+            texttype: TEXT_METAL1.1,
             xy: GdsPoint::new(label.x, label.y),
             ..Default::default()
         }));
