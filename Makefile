@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: hand size views fit signoff report mc500 crossings ibias-ends test lock clean
+.PHONY: hand size views fit calibration delay-levels signoff report mc500 crossings ibias-ends test lock clean
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -23,10 +23,18 @@ $(FITTED): | $(TOOL)
 	$(TOOL) fit --tables build/fit --summary fit/summary.csv --mismatch fit/mismatch.csv --runs build/fit/runs
 	touch $@
 
-# Size the comparator from the limits and the fitted tables.
+# Calibrate the first-stage delay from the o1 levels of one extracted design, both committed in fit/.
+calibration: $(TOOL) $(FITTED)
+	$(TOOL) calibrate --levels fit/delay_levels.csv --design fit/delay_calibration_design.toml --out fit/delay_calibration.csv
+
+# Measure the o1 levels on the last sign-off run's extraction, to calibrate again from this design.
+delay-levels:
+	$(PYTHON_EXE) sim/delay_calibration/run.py build/signoff/comparator/netlists/comparator.spice --out build/delay_calibration/levels.csv
+
+# Size the comparator from the limits, the fitted tables and the delay calibration.
 size: $(TOOL) $(FITTED)
 	$(TOOL) size --limits signoff/comparator.limits.toml --tables build/fit --mismatch fit/mismatch.csv \
-		--out design/comparator.toml --prediction design/prediction.csv
+		--calibration fit/delay_calibration.csv --out design/comparator.toml --prediction design/prediction.csv
 	python3 tests/faults/make_patches.py
 
 # Views come from the design value alone, because every planted fault rebuilds them in a copy.

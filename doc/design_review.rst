@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
+The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases, and from the review of the monitor and lean-comparator plan, whose findings 9 and 13 touch the comparator. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
 
 First review
 ------------
@@ -92,3 +92,13 @@ Second review
      - With about 0.6 to 1 uA into 1 pF, ok falls at under 1 V/us, slower than a 1 V/us supply, so ok follows vdd down. A bench that counts crossings of a fixed 1.65 V still sees two changes.
      - Before its limits are locked, the fast ramp is defined as 0 V to 3.6 V, a hold, a fall to 2.7 V and a hold. ok is counted against the instantaneous vdd/2 and must be low within 5 us of vdd passing the falling threshold.
      - The monitor is not built yet. The rule stands in the reason of the row ``jolly-pair:monitor:fast_ramp`` in ``signoff/pending``.
+   * - 9 (monitor review)
+     - The 5% delay-model rule could not be met by one factor and could not fail with one factor a corner
+     - Against the extracted delays of a3931a9's design the model's first-stage term was 16% high at ff and 25% low at ss, so one scale factor could not bring both within 5%, and a factor fitted at each corner on the same runs would agree by construction.
+     - Only the first-stage term is calibrated, on one design, from its extracted o1 wiring capacitance and the o1 swing that ``sim/delay_calibration/run.py`` measures on each edge at vcm 0.9 and 1.5 V. Each level is kept relative to the model's own common source or balanced o1 and averaged over the CI corners, with one scale on the o1 capacitance for each edge and common mode. The agreement is tested on designs that the calibration did not use. The delay margin is 90% of the limit, and nothing else.
+     - Calibrated (``fit/delay_calibration.csv``, rebuilt by ``make calibration`` in CI and by ``tests/delay_model.rs``). On the calibration design the falling edge lies within -3.7% to +5.5% of the extraction and the rising edge within -11.7% to +10.4%. On the second sizing kept in ``tests/cases/delay_second_design.toml`` (half the sink, not used by the calibration) the worst delay lies within 5% at tt (+1.1%) and ss (-2.4%) and 6.1% high at ff, a listed miss of ``tests/delay_model.rs``. The rising edge reads 22% to 56% high there, because the second-stage term of the rising edge takes M5's drive as twice the sink. The falling edge sets the delay row on every design sized so far.
+   * - 13
+     - Halving an odd sink
+     - The fault patch halved M6 with an integer division, so a count of 7 became 3, a larger cut than its header says.
+     - The fault halves the sink exactly. An even count is halved, and an odd count keeps its units, which take a copy of the sink unit at half its width on the 5 nm grid. A design whose half finger would fall under 0.3 um or off the grid is refused with a message, never given a rounded count.
+     - Fixed. ``tests/patches.rs``, run by ``make test``, plants every fault in the present design value and in copies with sink counts of 2, 3, 7 and 14, tail counts of 2 and 3, a 0.375 um load finger and an odd sink at a 0.6 um finger, builds each with ``jolly-pair views`` and checks that M6 carries exactly half its width and that the patch's text says what it plants. An odd sink with a 0.59 um or 0.605 um finger is refused.

@@ -53,9 +53,31 @@ enum Command {
         out: PathBuf,
         #[arg(long, default_value = "design/prediction.csv")]
         prediction: PathBuf,
+        #[arg(long, default_value = "fit/delay_calibration.csv")]
+        calibration: PathBuf,
         /// predict this design value and print why it is kept or rejected, in place of the search
         #[arg(long)]
         explain: Option<PathBuf>,
+    },
+    /// Calibrate the first-stage delay from o1 levels measured on an extracted design, or check a calibration
+    Calibrate {
+        #[arg(long, default_value = "signoff/comparator.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/fit")]
+        tables: PathBuf,
+        #[arg(long, default_value = "fit/mismatch.csv")]
+        mismatch: PathBuf,
+        /// the o1 levels that sim/delay_calibration/run.py measured on the design's extraction
+        #[arg(long, default_value = "fit/delay_levels.csv")]
+        levels: PathBuf,
+        /// the design value that was extracted
+        #[arg(long, default_value = "fit/delay_calibration_design.toml")]
+        design: PathBuf,
+        /// write the calibration here; with --check, read it and print its delay errors on the levels
+        #[arg(long, default_value = "fit/delay_calibration.csv")]
+        out: PathBuf,
+        #[arg(long)]
+        check: bool,
     },
     /// Write the netlist, xschem symbol, GDS and LEF from a design value
     Views {
@@ -121,6 +143,7 @@ fn views(design_path: &Path, netlist: &Path, symbol_path: &Path, gds: &Path, lef
         create_parent(path)?;
     }
     fs::write(netlist, text).map_err(|error| Error::file(netlist, error))?;
+    jolly_pair::op_bench::save(&design, &jolly_pair::op_bench::include_path(netlist), &source)?;
     fs::write(symbol_path, symbol_text).map_err(|error| Error::file(symbol_path, error))?;
     writers::save_gds(&drawn, gds)?;
     writers::save_lef(&drawn, lef, &source)?;
@@ -136,13 +159,14 @@ fn views(design_path: &Path, netlist: &Path, symbol_path: &Path, gds: &Path, lef
     Ok(())
 }
 
-fn size(limits: &Path, tables: &Path, mismatch: &Path, out: &Path, prediction: &Path, explain: Option<&Path>) -> Result<(), Error> {
+fn size(limits: &Path, tables: &Path, mismatch: &Path, out: &Path, prediction: &Path, calibration: &Path, explain: Option<&Path>) -> Result<(), Error> {
     let started = Instant::now();
     let limits = sizer::Limits::read(limits)?;
     let mut corners = limits.corners.clone();
     corners.extend(limits.crossings());
     corners.extend(limits.corners.iter().map(|corner| sizer::Corner { temp_c: limits.supply_at.1, ..corner.clone() }));
-    let devices = sizer::Devices::load(tables, mismatch, &corners)?;
+    let mut devices = sizer::Devices::load(tables, mismatch, &corners)?;
+    devices.calibration = Some(sizer::DelayCalibration::read(calibration)?);
     if let Some(design) = explain {
         print!("{}", sizer::explain(&Comparator::load(design)?, &devices, &limits)?);
         return Ok(());
@@ -168,6 +192,47 @@ fn size(limits: &Path, tables: &Path, mismatch: &Path, out: &Path, prediction: &
     Ok(())
 }
 
+fn calibrate(limits: &Path, tables: &Path, mismatch: &Path, levels: &Path, design: &Path, out: &Path, check: bool) -> Result<(), Error> {
+    let limits = sizer::Limits::read(limits)?;
+    let mut devices = sizer::Devices::load(tables, mismatch, &limits.corners)?;
+    let design_value = Comparator::load(design)?;
+    let (wiring, measured) = sizer::read_levels(levels)?;
+
+    // calibrate, or read the committed calibration
+    let calibration = if check {
+        sizer::DelayCalibration::read(out)?
+    } else {
+        let calibration = sizer::calibrate(&design_value, &mut devices, &limits, wiring, &measured)?;
+        create_parent(out)?;
+        let source = format!("{} (o1 levels) and {} (the extracted design)", levels.display(), design.display());
+        fs::write(out, sizer::calibration_csv(&calibration, &source)).map_err(|error| Error::file(out, error))?;
+        println!("wrote {}", out.display());
+        calibration
+    };
+
+    // print the delay error at every level
+    devices.calibration = Some(calibration);
+    let mut worst: f64 = 0.0;
+    for (level, predicted, error) in sizer::delay_errors(&design_value, &devices, &limits, &measured)? {
+        println!(
+            "calibrate: {} vcm {} {}: predicted {:.3} us ({:.3} + {:.3}, o1 {:.1} fF over {:.3} V at {:.1} nA), measured {:.3} us, error {error:+.1}%",
+            level.corner,
+            level.vcm,
+            level.edge,
+            predicted.total_us(),
+            predicted.first_us,
+            predicted.second_us,
+            predicted.capacitance * 1e15,
+            predicted.swing,
+            predicted.drive * 1e9,
+            level.delay_us
+        );
+        worst = worst.max(error.abs());
+    }
+    println!("calibrate: worst error {worst:.1}% on {}", design.display());
+    Ok(())
+}
+
 fn run(cli: Cli) -> Result<(), Error> {
     match cli.command {
         Command::Design { out } => {
@@ -180,8 +245,11 @@ fn run(cli: Cli) -> Result<(), Error> {
             Ok(())
         }
         Command::Views { design, netlist, symbol, gds, lef } => views(&design, &netlist, &symbol, &gds, &lef),
-        Command::Size { limits, tables, mismatch, out, prediction, explain } => {
-            size(&limits, &tables, &mismatch, &out, &prediction, explain.as_deref())
+        Command::Size { limits, tables, mismatch, out, prediction, calibration, explain } => {
+            size(&limits, &tables, &mismatch, &out, &prediction, &calibration, explain.as_deref())
+        }
+        Command::Calibrate { limits, tables, mismatch, levels, design, out, check } => {
+            calibrate(&limits, &tables, &mismatch, &levels, &design, &out, check)
         }
         Command::Fit { tables, summary, mismatch, runs } => {
             let started = Instant::now();

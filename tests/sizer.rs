@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 
 use jolly_pair::comparator::Comparator;
-use jolly_pair::sizer::{self, better, pair_common_mode, pick, window_holds, Corner, Devices, Kept, Limits, WORST_OF_30};
+use jolly_pair::sizer::{self, better, pair_common_mode, pick, window_holds, Corner, DelayCalibration, Devices, Kept, Limits, WORST_OF_30};
 use jolly_pair::spice;
 use jolly_pair::spice::runner::{Deck, Runner};
 
@@ -87,11 +87,15 @@ fn operating_point_agrees_with_ngspice() {
     );
     let runner = Runner::new(&Path::new(env!("CARGO_TARGET_TMPDIR")).join("sizer")).unwrap();
     let outcome = runner.run(&Deck::new("operating_point", &deck, &["tail", "tm", "vcasc"])).unwrap();
+    let mut apart = Vec::new();
     for (name, predicted) in [("tail", model.tail), ("tm", model.tm), ("vcasc", model.vcasc)] {
         let simulated = outcome.value(name).unwrap();
         println!("{name}: sizer {predicted:.4} V, ngspice {simulated:.4} V");
-        assert!((predicted - simulated).abs() < 0.005, "{name} within 5 mV");
+        if (predicted - simulated).abs() >= 0.005 {
+            apart.push(name);
+        }
     }
+    assert!(apart.is_empty(), "{apart:?} not within 5 mV");
 }
 
 // 120 ppm um2 at L = 0.6 um is 333.3 ppm for a pair of single fingers; 16 fingers a side take a
@@ -139,8 +143,9 @@ fn cmrr_falls_by_the_pair_term_as_the_common_mode_figure_rises() {
     let mut reciprocals = Vec::new();
     for a_cm in [100.0, 200.0, 300.0] {
         let table = table_with_common_mode(&folder, a_cm);
-        let devices = Devices::load(Path::new("build/fit"), &table, &[corner.clone(), hot.clone()])
+        let mut devices = Devices::load(Path::new("build/fit"), &table, &[corner.clone(), hot.clone()])
             .expect("run make fit first: the sizer's tables are in build/fit");
+        devices.calibration = Some(DelayCalibration::read(Path::new("fit/delay_calibration.csv")).unwrap());
         let prediction = sizer::predict(&design, &devices, &limits, &corner).unwrap();
         println!("A_cm,pair {a_cm} ppm um2: worst-of-30 CMRR {:.3} dB at tt", prediction.cmrr_db);
         reciprocals.push(10f64.powf(-prediction.cmrr_db / 20.0));

@@ -90,6 +90,9 @@ pub struct Table {
     pub vds: Vec<f64>,
     pub vgs: Vec<f64>,
     samples: Vec<Sample>,
+    // The interpolation reads ln ID and asinh of gds, so both are taken once when the table is built.
+    scaled_samples: Vec<Values>,
+    log_lengths: Vec<f64>,
 }
 
 pub fn table_name(device: Kind, corner: &str, temp_c: i32) -> String {
@@ -164,6 +167,8 @@ impl Table {
             vds,
             vgs,
             samples: vec![[f64::NAN; QUANTITIES]; nodes],
+            scaled_samples: Vec::new(),
+            log_lengths: Vec::new(),
         };
         let mut filled = vec![false; nodes];
         for (bias, sample) in rows {
@@ -197,6 +202,8 @@ impl Table {
             filled[index] = true;
             table.samples[index] = *sample;
         }
+        table.scaled_samples = table.samples.iter().map(scaled).collect();
+        table.log_lengths = table.lengths_um.iter().map(|length| length.ln()).collect();
         Ok(table)
     }
 
@@ -367,8 +374,7 @@ impl Table {
     /// Interpolated values at one bias point.
     pub fn at(&self, l_um: f64, vgs: f64, vds: f64, vsb: f64) -> Result<Point, Error> {
         self.check(l_um, vgs, vds, vsb)?;
-        let log_lengths: Vec<f64> = self.lengths_um.iter().map(|length| length.ln()).collect();
-        let along_length = Stencil::new(&log_lengths, l_um.ln());
+        let along_length = Stencil::new(&self.log_lengths, l_um.ln());
         let along_body = Stencil::new(&self.vsb, vsb);
         let along_drain = Stencil::new(&self.vds, vds);
         let along_gate = Stencil::new(&self.vgs, vgs);
@@ -383,7 +389,7 @@ impl Table {
                     let nodes: Vec<Values> = along_gate
                         .nodes
                         .iter()
-                        .map(|&gate| scaled(&self.samples[self.index(length, body, drain, gate)]))
+                        .map(|&gate| self.scaled_samples[self.index(length, body, drain, gate)])
                         .collect();
                     by_drain
                         .push(along_gate.interpolate(&nodes, |node, quantity| known(quantity == ID, nodes[node][GM])));
@@ -557,10 +563,14 @@ impl Stencil {
         let mut values = [0.0; QUANTITIES];
         let mut slopes = [0.0; QUANTITIES];
         for quantity in 0..QUANTITIES {
-            let column: Vec<f64> = nodes.iter().map(|node| node[quantity]).collect();
+            let mut stack = [0.0; 4];
+            for (place, node) in stack.iter_mut().zip(nodes) {
+                *place = node[quantity];
+            }
+            let column = &stack[..nodes.len().min(4)];
             let ends = [low, high].map(|node| match known_slope(node, quantity) {
                 Some(slope) if slope.is_finite() => slope,
-                _ => self.slope(&column, node),
+                _ => self.slope(column, node),
             });
             let terms = [column[low], ends[0], column[high], ends[1]];
             values[quantity] = weights.iter().zip(terms).map(|(weight, term)| weight * term).sum();

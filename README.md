@@ -50,6 +50,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `cells/comparator.spice` | the netlist, written by `make views` |
 | `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; `tests/cases/comparator_symbol_test.sch` stands in for the monitor that will place it |
 | `cells/comparator.v` | the behavioural Verilog model with the worst measured delay, written by `make report` |
+| `cells/comparator_op.inc` | the replicas of MT, MTC and M6 that the `op` bench biases, written by `make views` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff`; the writer drops the semicolon that lef21 3.0.0-pre.2 puts after `MACRO comparator`, which OpenROAD refuses |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlist |
 | `tests/faults/` | the planted faults, each a patch of the design value that a fault run applies to a copy |
@@ -68,9 +69,11 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `size` | searches the sizing grid with the fitted tables and writes `design/comparator.toml` and `design/prediction.csv` (fits the devices first when `build/fit/` holds no finished fit) |
 | `hand` | writes the hand-calculated first design, its netlist and its symbol to `build/hand/`, for comparison |
 | `views` | writes the netlist, the xschem symbol `cells/comparator.sym`, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
+| `calibration` | rebuilds the delay calibration `fit/delay_calibration.csv` from `fit/delay_levels.csv` and `fit/delay_calibration_design.toml` |
+| `delay-levels` | after `make signoff`, measures the o1 levels of the run's extraction into `build/delay_calibration/levels.csv` |
 | `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/`, and always fits again |
 | `signoff` | `make views`, then the whole sign-off |
-| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, and fails on a gain prediction more than 3 dB off that `signoff/pending` does not list |
+| `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, puts each planted fault's predicted figure beside the fault run's, and fails on a gain prediction more than 3 dB off or a worst delay more than 5% off that `signoff/pending` does not list |
 | `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay that the script finds in the run's `values.csv`, a second reading of the figure that the model took from `report.json` |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
@@ -81,17 +84,22 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 
 ## Sizing
 
-`make size` searches a grid of pair widths, lengths and unit counts, load lengths, tail and sink mirror ratios and cascode-bias lengths. For each grid point it solves the balanced operating point from the fitted gm/ID tables (units with fingers under 1.6 um read the tables swept at 0.5 um), and predicts the gain, the worst-of-30 CMRR, the offset, the supply current, both delays and the tail margins at every CI corner. A design is kept only when it meets every binding row with margin:
+`make size` searches a grid of pair widths and lengths, load lengths, second-stage lengths, tail and sink mirror counts (from 4 to 12 units of half the reference current each) and cascode-bias choices. The cascode-bias branches take ibias/8 or ibias/16 each through their own long devices, so together they take at most a quarter of ibias. M5 gets its own unit, sized so that its current density matches the load's at the typical corner. For each grid point the sizer solves the balanced operating point from the fitted gm/ID tables (units with fingers under 1.6 um read the tables swept at 0.5 um), and predicts the gain, the worst-of-30 CMRR, the offset, the supply current, both delays and the tail margins at every CI corner, and the delays and tail margins at every crossing. A design is kept only when it meets every binding row with margin and each circuit fault is predicted to fail its row by the same margin:
 
-| Row | Kept when |
-|---|---|
-| gain, CMRR | 3 dB above the limit |
-| offset | mean plus 3 sigma within 80% of the limit |
-| delay | within 80% of the limit, both edges |
-| tail | MT and MTC each 25 mV above saturation and 50 mV together, at every CI corner and crossing, at both ends of the common-mode range |
-| supply, area | within the limit |
+| Row | Kept when | Its fault must give |
+|---|---|---|
+| gain | 3 dB above the limit | |
+| CMRR | 3 dB above the limit | plain tail at least 3 dB under the limit |
+| offset | mean plus 3 sigma within 80% of the limit | narrowed load at least 12.5 mV |
+| delay | within 90% of the limit, both edges, at every CI corner and crossing | halved sink at least 5.56 us |
+| tail | MT and MTC each 25 mV above saturation and 50 mV together, at every CI corner and crossing, at both ends of the common-mode range | |
+| supply, area | within the limit | |
 
-The search tries the grid in order of nominal current and stops at the first current level that holds a design. Of the kept designs it picks the lowest predicted supply current (in steps of 50 nA, about the model's error), then the smallest layout area. The same inputs always give the same design.
+The search first screens each grid point's falling delay at the hottest corner with one cascode-bias choice, then tries the rest in order of nominal current and stops at the first current level that holds a design. Of the kept designs it picks the lowest predicted supply current (in steps of 50 nA, about the model's error), then the smallest layout area. The same inputs always give the same design.
+
+### Delay model
+
+The delay of each edge is a first-stage term (o1 slewed by ISS tanh(10 mV gm/ID / 2)) and a second-stage term (the load slewed by the sink, or by twice the sink on the rising edge). Only the first-stage term is calibrated, from one extracted design: `fit/delay_calibration_design.toml` (the design of a3931a9) and the o1 levels that `sim/delay_calibration/run.py` measured on its extraction (`fit/delay_levels.csv`). The calibration holds the extracted o1 wiring capacitance, the start and end of the o1 swing on each edge at vcm 0.9 and 1.5 V relative to the model's own common source and balanced o1, and a scale on the o1 capacitance, each averaged over the three CI corners. `make calibration` rebuilds `fit/delay_calibration.csv` from the two committed inputs, and CI checks that it does. To calibrate from a newer design, run `make signoff` and `make delay-levels`, then copy its levels and design value into `fit/`.
 
 ## Benches
 
@@ -105,6 +113,7 @@ Every bench is a plain ngspice deck that `signoff` runs on the extracted netlist
 | `offset` | `offset_mv` | v(inp) - v(inn) at the servo's operating point, with its sign |
 | `delay` | `delay_us` twice, `rise_us`, `fall_us` | inp steps from 100 mV below inn to 10 mV above it and back with 1 ns edges; delay to out crossing vdd/2 |
 | `psrr` | `psrr_db` | servo offset at vdd and at vdd - 0.1 V |
+| `op` | `mt_margin_mv`, `mtc_margin_mv`, `m6_margin_mv` | the offset bench's servo holds out at vdd/2, and each margin is the device's VDS on the extracted netlist minus the vdss of a bench-only replica of its unit biased at the same VGS, VDS and VSB (`cells/comparator_op.inc`, written by `make views`) |
 
 The servo is a bench-only error amplifier that drives inn through a large inductor. Its gain is swept up from 1e-2 to 1e4 in a DC sweep so that each point starts from a converged one, and a servo bench prints its figure only when out is within 1 mV of vdd/2.
 
@@ -126,7 +135,8 @@ Each prints what it found and the worst figure, and exits non-zero on a violatio
 |---|---|---|
 | `tail_cascode_removed` | MTC removed, mirror unit at L = 0.45 um | `spec:cmrr` |
 | `load_pmos_narrow` | M4 20% narrower than M3 | `spec:offset` |
-| `second_stage_bias_halved` | M6 at half its units | `spec:delay` |
+| `second_stage_bias_halved` | M6 at half its current: an even count halved, an odd count kept with a unit of half the width | `spec:delay` |
+| `tail_cascode_gate_on_ibias` | MTC's gate moved from vcasc to ibias, which puts MT in triode | `spec:mt_margin` |
 | `guard_ring_deleted` | the pair row drawn without its tap ring (a patch of `src/layout/mod.rs`) | `make check-layout`, which must print `guard ring missing around` |
 
 The circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design.
