@@ -96,7 +96,7 @@ Second review
      - The 5% delay-model rule could not be met by one factor and could not fail with one factor a corner
      - Against the extracted delays of a3931a9's design the model's first-stage term was 16% high at ff and 25% low at ss, so one scale factor could not bring both within 5%, and a factor fitted at each corner on the same runs would agree by construction.
      - Only the first-stage term is calibrated, on one design, from its extracted o1 wiring capacitance and the o1 swing that ``sim/delay_calibration/run.py`` measures on each edge at vcm 0.9 and 1.5 V. Each level is kept relative to the model's own common source or balanced o1 and averaged over the CI corners, with one scale on the o1 capacitance for each edge and common mode. The agreement is tested on designs that the calibration did not use. The delay margin is 90% of the limit, and nothing else.
-     - Calibrated (``fit/delay_calibration.csv``, rebuilt by ``make calibration`` in CI and by ``tests/delay_model.rs``). On the calibration design the falling edge lies within -3.7% to +5.5% of the extraction and the rising edge within -11.7% to +10.4%. On the second sizing kept in ``tests/cases/delay_second_design.toml`` (half the sink, not used by the calibration) the worst delay lies within 5% at tt (+1.1%) and ss (-2.4%) and 6.1% high at ff, a listed miss of ``tests/delay_model.rs``. The rising edge reads 22% to 56% high there, because the second-stage term of the rising edge takes M5's drive as twice the sink. The falling edge sets the delay row on every design sized so far.
+     - Calibrated (``fit/delay_calibration.csv``, rebuilt by ``make calibration`` in CI and by ``tests/delay_model.rs``). On the calibration design the falling edge lies within -3.7% to +5.5% of the extraction and the rising edge within -11.7% to +10.4%. On the second sizing kept in ``tests/cases/delay_second_design.toml`` (half the sink, not used by the calibration) the worst delay lies within 5% at tt and ss (-2.5% at ss) and 5.9% high at ff (5.206 us predicted, 4.917 us measured), a listed miss of ``tests/delay_model.rs``. The rising edge reads 22% to 56% high there, because the second-stage term of the rising edge takes M5's drive as twice the sink. The falling edge sets the delay row on every design sized so far.
    * - 13
      - Halving an odd sink
      - The fault patch halved M6 with an integer division, so a count of 7 became 3, a larger cut than its header says.
