@@ -63,20 +63,6 @@ fn fixture(folder: &Path) -> Outcome {
     report(Path::new(PREDICTION), Path::new(VALUES), Path::new(RUN), Path::new(LIMITS), folder)
 }
 
-// Copy the fixture project into a scratch folder
-fn copy_tree(source: &Path, target: &Path) {
-    fs::create_dir_all(target).unwrap();
-    for entry in fs::read_dir(source).unwrap() {
-        let entry = entry.unwrap();
-        let to = target.join(entry.file_name());
-        if entry.path().is_dir() {
-            copy_tree(&entry.path(), &to);
-        } else {
-            fs::copy(entry.path(), &to).unwrap();
-        }
-    }
-}
-
 // Write a values file under signoff's header
 fn values_file(folder: &Path, name: &str, rows: &[&str]) -> PathBuf {
     let path = folder.join(name);
@@ -180,7 +166,7 @@ fn signoff_verdicts_are_copied() {
         println!("verdicts {name}: gain {gain}, psrr {psrr}");
         let folder = scratch(&format!("verdict_{name}"));
         let project = folder.join("project");
-        copy_tree(Path::new(PROJECT), &project);
+        common::copy_tree(Path::new(PROJECT), &project);
         let run = project.join(RUN_IN_PROJECT);
         let changed = if name == "failed" {
             text.replace(gain_pass, "\"name\": \"gain\",\n     \"status\": \"fail\"").replace(psrr_met, "stretch row psrr, missed:")

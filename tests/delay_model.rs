@@ -175,13 +175,11 @@ fn worst_by_corner(design: &Comparator, levels_path: &str) -> Vec<(String, f64, 
     worst
 }
 
-#[test]
-fn second_sizing_agrees_within_five_percent_but_at_its_listed_misses() {
-    // The hot corner reads 5.9% pessimistic on this design, a known miss of the delay model.
-    let listed = ["ff_3v6_125"];
-    let design = Comparator::load(Path::new("tests/cases/delay_second_design.toml")).unwrap();
+// Compare the worst delays of one extracted design, and hold its misses to the listed corners
+fn misses_are_the_listed_ones(design: &str, levels: &str, listed: &[&str]) {
+    let design = Comparator::load(Path::new(design)).unwrap();
     let mut misses = Vec::new();
-    for (corner, predicted, measured, error) in worst_by_corner(&design, "tests/cases/delay_second_levels.csv") {
+    for (corner, predicted, measured, error) in worst_by_corner(&design, levels) {
         println!("{corner}: predicted {predicted:.3} us, measured {measured:.3} us, {error:+.1}%");
         if error.abs() > 5.0 {
             misses.push(corner);
@@ -191,16 +189,13 @@ fn second_sizing_agrees_within_five_percent_but_at_its_listed_misses() {
 }
 
 #[test]
+fn second_sizing_agrees_within_five_percent_but_at_its_listed_misses() {
+    // The hot corner reads 5.9% pessimistic on this design, a known miss of the delay model.
+    misses_are_the_listed_ones("tests/cases/delay_second_design.toml", "tests/cases/delay_second_levels.csv", &["ff_3v6_125"]);
+}
+
+#[test]
 fn lean_sizing_agrees_within_five_percent_but_at_its_listed_misses() {
     // The cold corner reads 6.7% optimistic on this design, a known miss of the delay model.
-    let listed = ["ss_2v7_m40"];
-    let design = Comparator::load(Path::new("tests/cases/delay_lean_design.toml")).unwrap();
-    let mut misses = Vec::new();
-    for (corner, predicted, measured, error) in worst_by_corner(&design, "tests/cases/delay_lean_levels.csv") {
-        println!("{corner}: predicted {predicted:.3} us, measured {measured:.3} us, {error:+.1}%");
-        if error.abs() > 5.0 {
-            misses.push(corner);
-        }
-    }
-    assert_eq!(misses, listed, "the corners outside 5% changed");
+    misses_are_the_listed_ones("tests/cases/delay_lean_design.toml", "tests/cases/delay_lean_levels.csv", &["ss_2v7_m40"]);
 }

@@ -89,20 +89,6 @@ fn section<'a>(text: &'a str, heading: &str) -> &'a str {
     rest[3..].find("\n## ").map_or(rest, |end| &rest[..end + 3])
 }
 
-// Copy the fault fixture into a scratch project
-fn copy_tree(source: &Path, target: &Path) {
-    fs::create_dir_all(target).unwrap();
-    for entry in fs::read_dir(source).unwrap() {
-        let entry = entry.unwrap();
-        let to = target.join(entry.file_name());
-        if entry.path().is_dir() {
-            copy_tree(&entry.path(), &to);
-        } else {
-            fs::copy(entry.path(), &to).unwrap();
-        }
-    }
-}
-
 fn assert_refused(outcome: &Outcome, named: &str) {
     assert!(!outcome.passed, "a bad input must fail");
     assert!(outcome.stderr.contains(named), "the error must name {named}: {}", outcome.stderr);
@@ -487,22 +473,27 @@ fn fault_table_reads_each_fault_run() {
     assert_eq!(tables[0], tables[1]);
 }
 
+// Run the report on a copy of the fault project with one fault run replaced, or removed when no file is given
+fn with_fault_run(name: &str, fault: &str, replacement: Option<&str>) -> (Outcome, PathBuf) {
+    let folder = scratch(name);
+    let project = folder.join("project");
+    common::copy_tree(Path::new(FAULTS), &project);
+    let fault_run = project.join(format!("built/signoff/comparator/faults/{fault}/run/report.json"));
+    match replacement {
+        Some(file) => {
+            fs::copy(format!("{FAULTS}/{file}"), &fault_run).unwrap();
+        }
+        None => fs::remove_file(&fault_run).unwrap(),
+    }
+    let run = project.join("built/signoff/comparator/report.json");
+    let outcome = report_from_run(&project.join("prediction.csv"), Path::new(TT_VALUES), Path::new(PENDING_NONE), &run, &folder);
+    (outcome, fault_run)
+}
+
 #[test]
 fn garbled_fault_text_is_refused() {
     println!("fault run whose delay text runs the unit into the number");
-    let folder = scratch("garbled_fault");
-    let project = folder.join("project");
-    copy_tree(Path::new(FAULTS), &project);
-    let fault_run = project.join("built/signoff/comparator/faults/second_stage_bias_halved/run/report.json");
-    fs::copy(format!("{FAULTS}/garbled_fault_run.json"), &fault_run).unwrap();
-    let run = project.join("built/signoff/comparator/report.json");
-    let outcome = report_from_run(
-        &project.join("prediction.csv"),
-        Path::new(TT_VALUES),
-        Path::new(PENDING_NONE),
-        &run,
-        &folder,
-    );
+    let (outcome, fault_run) = with_fault_run("garbled_fault", "second_stage_bias_halved", Some("garbled_fault_run.json"));
     assert_refused(&outcome, &fault_run.display().to_string());
     assert!(outcome.stderr.contains("cannot read a figure from '4.5us (at most 5)"));
 }
@@ -510,19 +501,7 @@ fn garbled_fault_text_is_refused() {
 #[test]
 fn missing_fault_run_report_is_refused() {
     println!("fault run of load_pmos_narrow without its report.json");
-    let folder = scratch("missing_fault_run");
-    let project = folder.join("project");
-    copy_tree(Path::new(FAULTS), &project);
-    let fault_run = project.join("built/signoff/comparator/faults/load_pmos_narrow/run/report.json");
-    fs::remove_file(&fault_run).unwrap();
-    let run = project.join("built/signoff/comparator/report.json");
-    let outcome = report_from_run(
-        &project.join("prediction.csv"),
-        Path::new(TT_VALUES),
-        Path::new(PENDING_NONE),
-        &run,
-        &folder,
-    );
+    let (outcome, fault_run) = with_fault_run("missing_fault_run", "load_pmos_narrow", None);
     assert_refused(&outcome, &fault_run.display().to_string());
     assert!(outcome.stderr.contains("the fault run of load_pmos_narrow cannot be read"));
 }
@@ -530,19 +509,7 @@ fn missing_fault_run_report_is_refused() {
 #[test]
 fn fault_run_that_disagrees_with_the_catch_is_refused() {
     println!("fault run of tail_cascode_removed left from another run");
-    let folder = scratch("stale_fault_run");
-    let project = folder.join("project");
-    copy_tree(Path::new(FAULTS), &project);
-    let fault_run = project.join("built/signoff/comparator/faults/tail_cascode_removed/run/report.json");
-    fs::copy(format!("{FAULTS}/stale_fault_run.json"), &fault_run).unwrap();
-    let run = project.join("built/signoff/comparator/report.json");
-    let outcome = report_from_run(
-        &project.join("prediction.csv"),
-        Path::new(TT_VALUES),
-        Path::new(PENDING_NONE),
-        &run,
-        &folder,
-    );
+    let (outcome, fault_run) = with_fault_run("stale_fault_run", "tail_cascode_removed", Some("stale_fault_run.json"));
     assert_refused(&outcome, &fault_run.display().to_string());
     assert!(outcome.stderr.contains("says tail_cascode_removed was caught at '55.25 dB"));
 }

@@ -22,3 +22,17 @@ pub fn table_row(text: &str, start: &str) -> Vec<String> {
         .unwrap_or_else(|| panic!("no table row starts with '{start}'"));
     line.trim_matches('|').split('|').map(|cell| cell.trim().to_string()).collect()
 }
+
+// Copy a fixture project into a scratch folder
+pub fn copy_tree(source: &Path, target: &Path) {
+    fs::create_dir_all(target).unwrap();
+    for entry in fs::read_dir(source).unwrap() {
+        let entry = entry.unwrap();
+        let to = target.join(entry.file_name());
+        if entry.path().is_dir() {
+            copy_tree(&entry.path(), &to);
+        } else {
+            fs::copy(entry.path(), &to).unwrap();
+        }
+    }
+}
