@@ -19,7 +19,7 @@ The ports are listed in the order of the netlist and the Verilog model.
 
 ## Sign-off run
 
-Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is OPEN, so every item that failed is listed as pending and the block is not signed off. The check that did not pass is faults (open). It read the netlist `cells/comparator.spice` with the SHA-256 `910f10ab6aa259c83b446a6475e3cb139f5a4d54a3940e92df137f5dfb8b29b2`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit ed438fd with a clean tree.
+Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is PASS, so every check passed and the block is signed off. It read the netlist `cells/comparator.spice` with the SHA-256 `ad54617983bb52beae2c4113cbcc5effab2c6b12a6267b31f8eff4ba96c56dee`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit c36cb21 with uncommitted changes in the tree.
 
 ## Corners
 
@@ -37,15 +37,15 @@ Every figure and verdict in this table is signoff's own, from the run named abov
 
 | Parameter | Condition | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain | vcm 0.9, 1.2 and 1.5 V | at least 60 | 77.300 | dB | ss_2v7_m40 vcm=1.5 | met |
-| CMRR over vcm 0.9 V to 1.5 V, every mismatch sample | every one of 30 mismatch samples | at least 60 | 76.041 | dB | tt_3v3_27 sample 16 | met |
-| Input offset, mean and 3 sigma | vcm 0.9 and 1.5 V, mean and 3 sigma of 30 mismatch samples | at least -10, at most 10 | 4.9007 | mV | ss_2v7_m40 vcm=0.9, 3sigma of 30 samples | met |
-| Supply current at 3.6 V and 125 C, ibias included | ibias 250 nA, temp 125 C, vdd 3.6 V | at most 10 | 4.2922 | uA | ff_3v6_125 ibias=2.5e-07 temp=125 vdd=3.6 | met |
-| Delay at 10 mV overdrive into 1 pF, worse edge | cload 1 pF, ibias 150 nA, vcm 0.9 and 1.5 V | at most 5 | 3.1697 | us | ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 | met |
-| Layout area | the drawn layout | at most 20000 | 7999.1 | um2 | the bounding box of comparator | met |
-| CMRR, stretch | every one of 30 mismatch samples | at least 75 | 76.041 | dB | tt_3v3_27 sample 16 | met (stretch) |
-| Input offset at 3 sigma, stretch | vcm 0.9 and 1.5 V, mean and 3 sigma of 30 mismatch samples | at least -5, at most 5 | 4.9007 | mV | ss_2v7_m40 vcm=0.9, 3sigma of 30 samples | met (stretch) |
-| PSRR at DC, stretch | corner settings | at least 60 | 85.324 | dB | ss_2v7_m40 | met (stretch) |
+| Open-loop DC gain | vcm 0.9, 1.2 and 1.5 V | at least 60 | 78.285 | dB | ss_2v7_m40 vcm=1.5 | met |
+| CMRR over vcm 0.9 V to 1.5 V, every mismatch sample | every one of 30 mismatch samples | at least 60 | 75.222 | dB | ss_2v7_m40 sample 8 | met |
+| Input offset, mean and 3 sigma | vcm 0.9 and 1.5 V, mean and 3 sigma of 30 mismatch samples | at least -10, at most 10 | 8.2921 | mV | ff_3v6_125 vcm=1.5, 3sigma of 30 samples | met |
+| Supply current at 3.6 V and 125 C, ibias included | ibias 250 nA, temp 125 C, vdd 3.6 V | at most 10 | 2.2886 | uA | ff_3v6_125 ibias=2.5e-07 temp=125 vdd=3.6 | met |
+| Delay at 10 mV overdrive into 1 pF, worse edge | cload 1 pF, ibias 150 nA, vcm 0.9 and 1.5 V | at most 5 | 4.1914 | us | ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 | met |
+| Layout area | the drawn layout | at most 20000 | 11842 | um2 | the bounding box of comparator | met |
+| CMRR, stretch | every one of 30 mismatch samples | at least 75 | 75.222 | dB | ss_2v7_m40 sample 8 | met (stretch) |
+| Input offset at 3 sigma, stretch | vcm 0.9 and 1.5 V, mean and 3 sigma of 30 mismatch samples | at least -5, at most 5 | 8.2921 | mV | ff_3v6_125 vcm=1.5, 3sigma of 30 samples | missed (stretch) |
+| PSRR at DC, stretch | corner settings | at least 60 | 87.478 | dB | ss_2v7_m40 | met (stretch) |
 
 ## Layout
 
@@ -53,17 +53,17 @@ These figures come from the same run.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Area of the bounding box | 7999.1 | um2 |
-| Wiring capacitance in the extracted netlist | 494.59 | fF |
+| Area of the bounding box | 11842 | um2 |
+| Wiring capacitance in the extracted netlist | 621.53 | fF |
 
 ## Behavioural model
 
-`cells/comparator.v` is a behavioural model for digital simulation, written from the same run. It has the ports of the netlist in the same order. The inputs inp and inn are real-valued nets (`wire real`, in volts), which are standard SystemVerilog, so you can compile the model with `iverilog -g2012` or another simulator and drive the inputs from a real-number model of the divider and the reference. The output out follows the sign of inp - inn after the delay below. It is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an input is NaN, and it is x one delay after the inputs become equal. Because the delay is inertial, an input pulse shorter than the delay never reaches out, and after a power loss longer than the delay out stays x for one delay once power returns.
+`cells/comparator.v` is a behavioural model for digital simulation, written from the same run. It has the ports of the netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, section 6.7.1), and a variable port can be driven from one place only. You can compile the model with `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a real-number model of the divider and the reference. Verilator warns that it uses one delay for both edges (RISEFALLDLY), which changes nothing here because both edges have the same delay. The output out follows the sign of inp - inn after the delay below. It is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an input is NaN, and it is x one delay after the inputs become equal. Because the delay is inertial, an input pulse shorter than the delay never reaches out, and after a power loss longer than the delay out stays x for one delay once power returns.
 
 | Edge of out | Delay (ns) | Taken from |
 |---|---|---|
-| rising | 3169.66 | worst delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
-| falling | 3169.66 | worst delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
+| rising | 4191.38 | worst delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
+| falling | 4191.38 | worst delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
 
 Both edges take the worst delay of the run, because signoff gives one figure for the worse edge. Neither edge of the model is therefore faster than any delay that the run measured.
 
@@ -75,13 +75,16 @@ Both edges take the worst delay of the run, because signoff gives one figure for
 | `benches/delay.sp` | `477a06ea3d833c2c43d13bcf6c5bd04787ee85eef04601ef7ae317876258f0bd` |
 | `benches/gain.sp` | `3e3cae20953ec618a3d6241a2d1073cf977b31c5621fb9ec0071e070090c1e33` |
 | `benches/offset.sp` | `f390979f421a9af020e1f429a2399324b9ed30e4c06c58e1a29501465d8bec37` |
+| `benches/op.sp` | `877358bdd62d1603cdb29ac007a4faf543c8c19e13804b3e8d8894a646d9a36e` |
 | `benches/psrr.sp` | `ff1f678a323b5eb250f2825a0fde262e8648c3d3fb23dfbd49ad60a2e3ead44d` |
 | `benches/supply.sp` | `31f66303444673ea9c963bfe388e832f186713d82b87271f250c9447e6694828` |
-| `build/gds/comparator.gds` | `b06a32453fd9a041796389c9efa80c681c6b21fa33459a213b09c7ce78effd1f` |
-| `build/lef/comparator.lef` | `814a5af5da587ae65ee359a11be84b48e70b09dcb932a0c3ac8f05059b5b4f64` |
-| `cells/comparator.spice` | `910f10ab6aa259c83b446a6475e3cb139f5a4d54a3940e92df137f5dfb8b29b2` |
-| `lef/comparator.lef` | `814a5af5da587ae65ee359a11be84b48e70b09dcb932a0c3ac8f05059b5b4f64` |
+| `build/gds/comparator.gds` | `fce5424bae7f901a221ffce3d47b5852c48f1aad726be7bb37ef23febd783fd5` |
+| `build/lef/comparator.lef` | `551164225e7963f330e00ee6ff2047244e6d586da50631dd63b3a1dd534dff26` |
+| `cells/comparator.spice` | `ad54617983bb52beae2c4113cbcc5effab2c6b12a6267b31f8eff4ba96c56dee` |
+| `cells/comparator_op.inc` | `f1103212ee6547c7d87bf8bd7e693e6f428e47e65f27fad1e425ddb6df08abe0` |
+| `lef/comparator.lef` | `551164225e7963f330e00ee6ff2047244e6d586da50631dd63b3a1dd534dff26` |
 | `tests/faults/guard_ring_deleted.patch` | `f06fc8da500ae3f9c1a56885ac5f22a1f2af1a35fbbbf9ea8d388f1a9fed19ec` |
-| `tests/faults/load_pmos_narrow.patch` | `4b359f885a2c3fd7fc67af8ba4784c3f8de95527eb97d6a006ec62b4fa19d300` |
-| `tests/faults/second_stage_bias_halved.patch` | `87325d09c080c7e66bf256f3ce4ea717f4af1efbec5fffa205aeec84caa72727` |
-| `tests/faults/tail_cascode_removed.patch` | `a9d11c03dc072df5b01c87cea7229752737491510d2e22e77165366fb3ef97ea` |
+| `tests/faults/load_pmos_narrow.patch` | `09b01fb6c17bb1f103e3901df1cd15480287b4e7a236df3e5dd7e0da4b6581de` |
+| `tests/faults/second_stage_bias_halved.patch` | `565843353af5f608a48cc2dcdb0035daa72ada8d7d848158b72cd23e5d428f58` |
+| `tests/faults/tail_cascode_gate_on_ibias.patch` | `89425df3f75d26c7a568ed7a61f06f7f61234122b82da427a3599ac2d0465d83` |
+| `tests/faults/tail_cascode_removed.patch` | `38793413030e3aebb4ce6154fc246d9a931cfd9fda6a75aab0b13228f2ffe703` |
