@@ -2,7 +2,8 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+
+mod common;
 
 fn scratch(name: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
@@ -12,26 +13,9 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn views(design: &Path, folder: &Path) -> (bool, String) {
-    views_with_symbol(design, folder, &folder.join("comparator.sym"))
+    common::views_with_symbol(design, folder, &folder.join("comparator.sym"))
 }
 
-fn views_with_symbol(design: &Path, folder: &Path, symbol: &Path) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
-        .arg("views")
-        .arg("--design")
-        .arg(design)
-        .arg("--netlist")
-        .arg(folder.join("comparator.spice"))
-        .arg("--symbol")
-        .arg(symbol)
-        .arg("--gds")
-        .arg(folder.join("comparator.gds"))
-        .arg("--lef")
-        .arg(folder.join("comparator.lef"))
-        .output()
-        .expect("the jolly-pair binary runs");
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
-}
 
 fn assert_refused(design: &Path, folder: &Path) {
     let (passed, message) = views(design, folder);
@@ -77,7 +61,7 @@ fn committed_design_writes_every_view() {
 fn symbol_not_named_after_the_cell_is_refused() {
     let folder = scratch("symbol_name");
     let symbol = folder.join("other.sym");
-    let (passed, message) = views_with_symbol(Path::new("design/comparator.toml"), &folder, &symbol);
+    let (passed, message) = common::views_with_symbol(Path::new("design/comparator.toml"), &folder, &symbol);
     println!("error printed: {message}");
     assert!(!passed, "xschem would call the subcircuit other, so the symbol must be named comparator.sym");
     assert!(message.contains("comparator.sym"), "the error must name the file the symbol needs");

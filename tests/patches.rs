@@ -6,6 +6,8 @@ use std::process::Command;
 
 use jolly_pair::comparator::Comparator;
 
+mod common;
+
 const SCRIPT: &str = "tests/faults/make_patches.py";
 const DESIGN: &str = "design/comparator.toml";
 const FAULTS: [&str; 4] =
@@ -54,25 +56,12 @@ fn make_patches(design: &Path, out: &Path) -> (bool, String) {
     (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
 }
 
+// Build the views of a design value into a folder, as the fault runs do
 fn views(design: &Path, folder: &Path) -> Result<(), String> {
-    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
-        .arg("views")
-        .arg("--design")
-        .arg(design)
-        .arg("--netlist")
-        .arg(folder.join("comparator.spice"))
-        .arg("--symbol")
-        .arg(folder.join("comparator.sym"))
-        .arg("--gds")
-        .arg(folder.join("comparator.gds"))
-        .arg("--lef")
-        .arg(folder.join("comparator.lef"))
-        .output()
-        .expect("the jolly-pair binary runs");
-    if output.status.success() {
-        Ok(())
-    } else {
-        Err(String::from_utf8_lossy(&output.stderr).into_owned())
+    let symbol = folder.join("comparator.sym");
+    match common::views_with_symbol(design, folder, &symbol) {
+        (true, _) => Ok(()),
+        (false, message) => Err(message),
     }
 }
 

@@ -1,7 +1,11 @@
-// Shared helpers of the report tests
+// Shared test helpers
+
+// Each test crate uses only some of these helpers.
+#![allow(dead_code)]
 
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 // Copy a CSV with its data rows in reverse order
 pub fn reversed(source: &str, folder: &Path) -> PathBuf {
@@ -35,4 +39,23 @@ pub fn copy_tree(source: &Path, target: &Path) {
             fs::copy(entry.path(), &to).unwrap();
         }
     }
+}
+
+// Write the views of a design value into a folder with the symbol at the given path
+pub fn views_with_symbol(design: &Path, folder: &Path, symbol: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
+        .arg("views")
+        .arg("--design")
+        .arg(design)
+        .arg("--netlist")
+        .arg(folder.join("comparator.spice"))
+        .arg("--symbol")
+        .arg(symbol)
+        .arg("--gds")
+        .arg(folder.join("comparator.gds"))
+        .arg("--lef")
+        .arg(folder.join("comparator.lef"))
+        .output()
+        .expect("the jolly-pair binary runs");
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
 }
