@@ -867,8 +867,8 @@ pub fn grid() -> Vec<Choice> {
         for pair_width in [10.0, 12.5, 15.0, 20.0, 25.0, 30.0] {
             for load_length in [6.0, 10.0, 16.0] {
                 for second_length in [2.0, 4.0] {
-                    for tail_units in 4..=12 {
-                        for sink_units in 4..=12 {
+                    for tail_units in 2..=12 {
+                        for sink_units in 2..=12 {
                             for (mirror_length, cascode_per_two, bias_divider) in BIAS_CHOICES {
                                 for cascode_bias_width in [0.75, 1.0, 1.5] {
                                     choices.push(Choice {

@@ -86,7 +86,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 
 ## Sizing
 
-`make size` searches a grid of pair widths and lengths, load lengths, second-stage lengths, tail and sink mirror counts (from 4 to 12 units of half the reference current each) and cascode-bias choices. The cascode-bias branches take ibias/8 or ibias/16 each through their own long devices, so together they take at most a quarter of ibias. M5 gets its own unit, sized so that its current density matches the load's at the typical corner. For each grid point the sizer solves the balanced operating point from the fitted gm/ID tables (units with fingers under 1.6 um read the tables swept at 0.5 um), and predicts the gain, the worst-of-30 CMRR, the offset, the supply current, both delays and the tail margins at every CI corner, and the delays and tail margins at every crossing. A design is kept only when it meets every binding row with margin and each circuit fault is predicted to fail its row by the same margin:
+`make size` searches a grid of pair widths and lengths, load lengths, second-stage lengths, tail and sink mirror counts (from 2 to 12 units of half the reference current each) and cascode-bias choices. The cascode-bias branches take ibias/8 or ibias/16 each through their own long devices, so together they take at most a quarter of ibias. M5 gets its own unit, sized so that its current density matches the load's at the typical corner. For each grid point the sizer solves the balanced operating point from the fitted gm/ID tables (units with fingers under 1.6 um read the tables swept at 0.5 um), and predicts the gain, the worst-of-30 CMRR, the offset, the supply current, both delays and the tail margins at every CI corner, and the delays and tail margins at every crossing. A design is kept only when it meets every binding row with margin and each circuit fault is predicted to fail its row by the same margin:
 
 | Row | Kept when | Its fault must give |
 |---|---|---|
