@@ -77,10 +77,18 @@ impl Check {
         }
     }
 
+    // in dB for gain, in percent of the measured figure for delay
+    fn limit(self) -> f64 {
+        match self {
+            Check::Gain => GAIN_TOLERANCE_DB,
+            Check::Delay => DELAY_TOLERANCE_PERCENT,
+        }
+    }
+
     fn tolerance(self) -> String {
         match self {
-            Check::Gain => format!("{GAIN_TOLERANCE_DB} dB"),
-            Check::Delay => format!("{DELAY_TOLERANCE_PERCENT}%"),
+            Check::Gain => format!("{} dB", self.limit()),
+            Check::Delay => format!("{}%", self.limit()),
         }
     }
 }
@@ -104,11 +112,7 @@ impl Comparison {
     }
 
     fn misses(&self) -> bool {
-        let tolerance = match self.check {
-            Check::Gain => GAIN_TOLERANCE_DB,
-            Check::Delay => DELAY_TOLERANCE_PERCENT,
-        };
-        self.difference().abs() > tolerance
+        self.difference().abs() > self.check.limit()
     }
 
     fn verdict(&self) -> String {
