@@ -417,6 +417,24 @@ fi
 
 # print the tables
 echo
+# Print count, sigma and mean of one column for each pair of key columns, in the order first seen,
+# and the standard error of the mean when asked.
+spread() {
+    local file=$1 first=$2 second=$3 column=$4 format=$5 with_error=$6
+    awk -v first="$first" -v second="$second" -v column="$column" -v format="$format" -v with_error="$with_error" '
+    { key = $first " " $second; count[key]++; sum[key] += $column; square[key] += $column * $column; if (!(key in seen)) { seen[key] = 1; order[++keys] = key } }
+    END {
+        for (k = 1; k <= keys; k++) {
+            key = order[k]; n = count[key]; mean = sum[key] / n
+            variance = n > 1 ? (square[key] - n * mean * mean) / (n - 1) : 0
+            sigma = sqrt(variance > 0 ? variance : 0)
+            split(key, part, " ")
+            if (with_error) printf format " %9.4f\n", part[1], part[2], n, sigma, mean, sigma / sqrt(n)
+            else printf format "\n", part[1], part[2], n, sigma, mean
+        }
+    }' "$file"
+}
+
 echo "Sensitivities on the typical models at tt, 27 C (side a as drawn, side b changed on every instance)"
 printf '%-18s %9s %12s %12s %8s\n' configuration vgs_v dvgs_dl_mv_nm dvgs_dw_mv_nm gm_id
 awk '{ printf "%-18s %9.4f %12.5f %12.5f %8.2f\n", $1, $2, $3, $4, $5 }' "$build/sensitivity.txt"
@@ -424,17 +442,7 @@ awk '{ printf "%-18s %9.4f %12.5f %12.5f %8.2f\n", $1, $2, $3, $4, $5 }' "$build
 echo
 echo "Device pairs, gate-source difference at equal current, $decks seeds of $pairs pairs (mV)"
 printf '%-18s %-5s %5s %9s %9s\n' configuration set count sigma_mv mean_mv
-awk '
-    { key = $1 " " $2; count[key]++; sum[key] += $4; square[key] += $4 * $4; if (!(key in seen)) { seen[key] = 1; order[++keys] = key } }
-    END {
-        for (k = 1; k <= keys; k++) {
-            key = order[k]; n = count[key]; mean = sum[key] / n
-            variance = n > 1 ? (square[key] - n * mean * mean) / (n - 1) : 0
-            sigma = sqrt(variance > 0 ? variance : 0)
-            split(key, part, " ")
-            printf "%-18s %-5s %5d %9.4f %9.4f\n", part[1], part[2], n, sigma, mean
-        }
-    }' "$build/pairs.txt"
+spread "$build/pairs.txt" 1 2 4 "%-18s %-5s %5d %9.4f %9.4f" 0
 
 # Predict each part from the kit's spreads and the sensitivities. The threshold and current-factor
 # spreads scale with the root of each instance's area, so they see only the side's area, while the
@@ -517,18 +525,7 @@ compare "$build/cells.txt" 3 5 cells
 echo
 echo "Offset bench at tt, 27 C, vcm 0.9 V, seeds 1 to $all_seeds with all mismatch, 1 to $cell_seeds with one part (mV)"
 printf '%-10s %-8s %5s %9s %9s %9s\n' view set count sigma_mv mean_mv mean_err
-awk '
-    { key = $1 " " $3; count[key]++; sum[key] += $5; square[key] += $5 * $5; if (!(key in seen)) { seen[key] = 1; order[++keys] = key } }
-    END {
-        for (k = 1; k <= keys; k++) {
-            key = order[k]; n = count[key]; mean = sum[key] / n
-            variance = n > 1 ? (square[key] - n * mean * mean) / (n - 1) : 0
-            sigma = sqrt(variance > 0 ? variance : 0)
-            error = sigma / sqrt(n)
-            split(key, part, " ")
-            printf "%-10s %-8s %5d %9.4f %9.4f %9.4f\n", part[1], part[2], n, sigma, mean, error
-        }
-    }' "$build/cells.txt"
+spread "$build/cells.txt" 1 3 5 "%-10s %-8s %5d %9.4f %9.4f" 1
 
 echo
 echo "Offset bench with all mismatch, seeds in blocks of $cell_seeds (mV)"
