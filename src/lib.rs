@@ -4,12 +4,9 @@ pub mod comparator;
 pub mod devices;
 pub mod layout;
 pub mod limits;
-pub mod op_bench;
 pub mod pool;
-pub mod sizer;
 pub mod spice;
 pub mod symbol;
-pub mod theory;
 
 use std::fmt;
 use std::path::Path;

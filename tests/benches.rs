@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 
 use jolly_pair::comparator::{Comparator, Unit};
-use jolly_pair::op_bench;
+use jolly_pair::comparator::op_bench;
 use jolly_pair::spice::format_um;
 use jolly_pair::spice::runner::{Deck, Outcome, Runner};
 use jolly_pair::Error;

@@ -3,7 +3,7 @@
 use std::path::Path;
 
 use jolly_pair::comparator::Comparator;
-use jolly_pair::sizer::{self, faults_caught, halve_sink, CornerPrediction, DelayCalibration, Devices, Limits};
+use jolly_pair::comparator::sizer::{self, faults_caught, halve_sink, CornerPrediction, DelayCalibration, Devices, Limits};
 
 const LIMITS: &str = "signoff/comparator.limits.toml";
 

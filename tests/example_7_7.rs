@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 
 use jolly_pair::spice::runner::{Deck, Runner};
-use jolly_pair::theory;
+use jolly_pair::comparator::theory;
 
 const KN: f64 = 0.5e-3;
 const ISS: f64 = 0.5e-3;

@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 
 use jolly_pair::comparator::Comparator;
-use jolly_pair::sizer::{self, better, pair_common_mode, pick, window_holds, Corner, DelayCalibration, Devices, Kept, Limits, WORST_OF_30};
+use jolly_pair::comparator::sizer::{self, better, pair_common_mode, pick, window_holds, Corner, DelayCalibration, Devices, Kept, Limits, WORST_OF_30};
 use jolly_pair::spice;
 use jolly_pair::spice::runner::{Deck, Runner};
 

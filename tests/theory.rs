@@ -1,6 +1,6 @@
 // Source-coupled pair equations against the references
 
-use jolly_pair::theory::*;
+use jolly_pair::comparator::theory::*;
 
 // Half a percent catches a factor of 2 or a flipped sign with room to spare.
 const TOLERANCE: f64 = 0.005;

@@ -5,10 +5,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use jolly_pair::Error;
+use crate::Error;
 use serde_json::Value;
 
-use crate::datasheet::{self, RunRecord};
+use crate::comparator::datasheet::{self, RunRecord};
 
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
 const VALUES_HEADER: &str = "row,where,value,unit,netlist";
@@ -900,7 +900,7 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     println!("read {} measured values from {}", values.figures.len(), paths.values.display());
     let run = datasheet::read_run(&paths.run)?;
     let listed = read_pending(&paths.pending)?;
-    let limits = jolly_pair::limits::read(&paths.limits)?;
+    let limits = crate::limits::read(&paths.limits)?;
 
     // build the datasheet and the model
     let delay = datasheet::worst_delay(&paths.run, &run, &limits)?;

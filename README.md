@@ -44,7 +44,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 
 | Path | Contents |
 |---|---|
-| `src/` | the tool: design value, netlist and xschem symbol writers, MOS drawer, placement and routing, GDS and LEF writers |
+| `src/` | the tool: the comparator's design value, sizer, report and datasheet in `src/comparator/`, and the shared device fitting, netlist and xschem symbol writers, MOS drawer, placement and routing, GDS and LEF writers |
 | `design/comparator.toml` | the design value, written by `make size` |
 | `design/prediction.csv` | the sizer's predicted figures of that design at every corner |
 | `cells/comparator.spice` | the netlist, written by `make views` |

@@ -44,7 +44,7 @@ Each group is a repeated unit. W is the unit's total width over its `ng` fingers
 | MPC | pmos | 1 | 4 | 1 | 2 | MPB |
 | MBC | nmos | 0.5 | 3.05 | 1 | 1 | |
 
-These sizes are typed into `Comparator::hand_sized` in `src/comparator.rs`. `make hand` writes that value and its netlist to `build/hand/`, beside the sized design that later replaced it, and the decks simulate that netlist.
+These sizes are typed into `Comparator::hand_sized` in `src/comparator/design.rs`. `make hand` writes that value and its netlist to `build/hand/`, beside the sized design that later replaced it, and the decks simulate that netlist.
 
 ## Reasoning by group
 
