@@ -5,7 +5,8 @@ PYTHON_EXE ?= python3
 TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: hand size views fit calibration delay-levels signoff report mc500 crossings ibias-ends test lock clean
+.PHONY: hand size views fit calibration delay-levels signoff signoff-comparator signoff-monitor report mc500 crossings \
+	ibias-ends test lock clean monitor-size monitor-views monitor-schematic monitor-netlist
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -21,6 +22,8 @@ FITTED := build/fit/fitted
 
 $(FITTED): | $(TOOL)
 	$(TOOL) fit --tables build/fit --summary fit/summary.csv --mismatch fit/mismatch.csv --runs build/fit/runs
+	$(TOOL) monitor fit --rhigh fit/rhigh.csv --rhigh-mismatch fit/rhigh_mismatch.csv --switch fit/switch.csv \
+		--runs build/fit/monitor_runs
 	touch $@
 
 # Calibrate the first-stage delay from the o1 levels of one extracted design, both committed in fit/.
@@ -47,8 +50,35 @@ fit: $(TOOL)
 	rm -f $(FITTED)
 	$(MAKE) $(FITTED)
 
-signoff: views
+# The main job signs off both blocks; the monitor runs even when the comparator fails.
+signoff: views monitor-views
+	status=0; signoff run signoff/comparator.toml || status=1; \
+		signoff run signoff/monitor.toml || status=1; \
+		signoff run signoff/monitor_ramps.toml || status=1; exit $$status
+
+signoff-comparator: views
 	signoff run signoff/comparator.toml
+
+# signoff refuses the slow bench under monitor.toml, so monitor_ramps.toml judges the slow rows in its place.
+signoff-monitor: monitor-views
+	status=0; signoff run signoff/monitor.toml || status=1; \
+		signoff run signoff/monitor_ramps.toml || status=1; exit $$status
+
+# Size the monitor from its limits, the committed fit summaries and the comparator's predictions.
+monitor-size: $(TOOL)
+	$(TOOL) monitor size --limits signoff/monitor.limits.toml --comparator design/prediction.csv \
+		--out design/monitor.toml --prediction design/monitor_prediction.csv
+
+# The schematic comes from the design value, and xschem netlists it with the kit's xschemrc.
+monitor-views: monitor-schematic
+	$(MAKE) monitor-netlist
+
+monitor-schematic: $(TOOL)
+	$(TOOL) monitor schematic --design design/monitor.toml --out cells/monitor.sch
+
+# A planted fault edits the schematic, so this step alone rebuilds the netlist.
+monitor-netlist:
+	scripts/monitor_netlist.sh cells/monitor.sch cells/monitor.spice
 
 # prediction table, datasheet and Verilog model, run after make signoff
 report: $(TOOL)

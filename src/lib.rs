@@ -4,6 +4,7 @@ pub mod comparator;
 pub mod devices;
 pub mod layout;
 pub mod limits;
+pub mod monitor;
 pub mod pool;
 pub mod spice;
 pub mod symbol;

@@ -24,6 +24,8 @@ pub struct CornerSpec {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+    /// the kit's resistor corner (bcs or wcs), typical when absent
+    pub res: Option<String>,
     pub params: Vec<(String, f64)>,
 }
 
@@ -70,6 +72,12 @@ pub fn read(path: &Path) -> Result<Specification, Error> {
                 .to_string(),
             vdd: number("vdd")?,
             temp: number("temp")?,
+            res: match corner.get("res") {
+                Some(value) => Some(
+                    value.as_str().ok_or_else(|| refuse(format!("corner {name}'s res is not text")))?.to_string(),
+                ),
+                None => None,
+            },
             params,
         });
     }

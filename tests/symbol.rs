@@ -67,7 +67,13 @@ fn header_and_symbol_attributes() {
     assert_eq!(lines[2], "}", "the notice sits inside the version record");
     let k = text.find("K {").expect("a K record");
     let block = &text[k..k + text[k..].find("\n}\n").expect("the K record closes")];
-    for attribute in ["type=subcircuit", "format=\"@name @pinlist @symname\"", "template=\"name=x1\""] {
+    let attributes = [
+        "type=subcircuit",
+        "format=\"@name @pinlist @symname\"",
+        "template=\"name=x1\"",
+        "spice_sym_def=\".include comparator.spice\"",
+    ];
+    for attribute in attributes {
         assert!(block.contains(attribute), "K lacks {attribute}: {block}");
     }
 }

@@ -105,9 +105,9 @@ fn run_xschem(program: &str, folder: &Path, rc: &RcFile, args: &[&str]) -> Resul
     })
 }
 
-/// What xschem prints on every start; anything else on stderr is a complaint.
-fn complaints(stderr: &str) -> Vec<&str> {
-    stderr
+/// What xschem prints on every start; anything else it prints is a complaint.
+fn complaints(output: &str) -> Vec<&str> {
+    output
         .lines()
         .filter(|line| !line.trim().is_empty())
         .filter(|line| {
@@ -120,9 +120,10 @@ fn complaints(stderr: &str) -> Vec<&str> {
         .collect()
 }
 
-/// Put the symbol and the test schematic into the folder.
+/// Put the symbol, the cell's netlist that the symbol includes, and the test schematic into the folder.
 fn stage(folder: &Path, cell: &str, symbol_text: &str) -> PathBuf {
     fs::write(folder.join(format!("{cell}.sym")), symbol_text).unwrap();
+    fs::copy(format!("cells/{cell}.spice"), folder.join(format!("{cell}.spice"))).unwrap();
     let schematic = folder.join("comparator_symbol_test.sch");
     fs::copy(SCHEMATIC, &schematic).unwrap();
     schematic
@@ -204,6 +205,11 @@ fn call_nodes(netlist: &str, cell: &str) -> Result<Vec<String>, String> {
 /// Read the symbol with xschem, netlist the test schematic, and check that the call's nodes follow the
 /// `.subckt` order of `cells/<cell>.spice`; returns the nodes.
 fn check_symbol(program: &str, name: &str, symbol_text: &str, rc: RcFile) -> Result<Vec<String>, String> {
+    check_staged(program, name, symbol_text, rc, |_| ())
+}
+
+/// As check_symbol, with `alter` run on the folder after staging.
+fn check_staged(program: &str, name: &str, symbol_text: &str, rc: RcFile, alter: impl Fn(&Path)) -> Result<Vec<String>, String> {
     let design = design();
     let cell = design.cell.as_str();
     let spice = fs::read_to_string(format!("cells/{cell}.spice")).map_err(|error| format!("cells/{cell}.spice: {error}"))?;
@@ -211,6 +217,7 @@ fn check_symbol(program: &str, name: &str, symbol_text: &str, rc: RcFile) -> Res
     let folder = scratch(name);
     println!("{name}: working in {}", folder.display());
     let schematic = stage(&folder, cell, symbol_text);
+    alter(&folder);
 
     // the symbol's own pin order, read from the file the way xschem orders @pinlist
     let pins = symbol::read_pins(symbol_text).map_err(|error| error.0)?;
@@ -227,22 +234,26 @@ fn check_symbol(program: &str, name: &str, symbol_text: &str, rc: RcFile) -> Res
     let (run, netlist) = netlist_with_xschem(program, &folder, &rc, &schematic)?;
     println!("{name}: xschem wrote {}", run.folder.join("netlist/comparator_symbol_test.spice").display());
 
-    // A subcircuit symbol without a schematic beside it makes xschem say so and write an empty
-    // .subckt for it; that is the one complaint allowed here.
-    let no_schematic = format!("load_schematic(): unable to open file: {}", folder.join(format!("{cell}.sch")).display());
-    let mut other = Vec::new();
-    for line in complaints(&run.stderr) {
+    // xschem reports an include it cannot open on stdout, so both streams are read.
+    let said: Vec<&str> = complaints(&run.stdout).into_iter().chain(complaints(&run.stderr)).collect();
+    for line in &said {
         println!("{name}: xschem said: {line}");
-        if !line.starts_with(&no_schematic) {
-            other.push(line);
-        }
     }
-    if !other.is_empty() {
-        return Err(format!("xschem complained while netlisting:\n{}", other.join("\n")));
+    if !said.is_empty() {
+        return Err(format!("xschem complained while netlisting:\n{}", said.join("\n")));
     }
     let used = folder.join(format!("{cell}.sym")).display().to_string();
     if !netlist.lines().any(|line| line.trim() == format!("** sym_path: {used}")) {
         return Err(format!("xschem did not take {cell}.sym from {}:\n{netlist}", folder.display()));
+    }
+
+    // The symbol's spice_sym_def includes the cell's netlist. An empty .subckt in its place would simulate nothing.
+    let include = format!(".include {cell}.spice");
+    if !netlist.lines().any(|line| line.trim() == include) {
+        return Err(format!("the netlist lacks '{include}' from the symbol's spice_sym_def:\n{netlist}"));
+    }
+    if subckt_ports(&netlist, cell).is_some() {
+        return Err(format!("xschem wrote a .subckt {cell} of its own instead of including {cell}.spice:\n{netlist}"));
     }
     let nodes = call_nodes(&netlist, cell)?;
     println!("{name}: xschem calls {cell} with {}", nodes.join(" "));
@@ -296,7 +307,9 @@ fn committed_symbol_netlists_with_the_kit_xschemrc() {
 
 #[test]
 fn swapped_pins_are_caught() {
-    // a symbol written from a design whose inp and inn trade places in the port list
+    // A symbol written from a design whose inp and inn trade places in the port list. xschem takes the
+    // call's order from the included .subckt line, so the call stays right and xschem's own reading of
+    // the pins is what catches it.
     let mut swapped = design();
     let inp = swapped.ports.iter().position(|port| port == "inp").unwrap();
     let inn = swapped.ports.iter().position(|port| port == "inn").unwrap();
@@ -305,9 +318,21 @@ fn swapped_pins_are_caught() {
     let error = check_symbol(&xschem(), "swapped", &text, RcFile::Own).expect_err("a symbol with inp and inn swapped must fail");
     println!("swapped: caught: {error}");
     let _ = fs::remove_dir_all(folder_of("swapped"));
-    let called: Vec<String> = swapped.ports.iter().map(|port| format!("n_{port}")).collect();
-    let expected = format!("pin order differs: xschem calls {} with {},", swapped.cell, called.join(" "));
-    assert!(error.starts_with(&expected), "the netlist check must catch it with {expected:?}, found: {error}");
+    let expected = format!("pin order differs: xschem reads the pins as {},", swapped.ports.join(" "));
+    assert!(error.starts_with(&expected), "the pin check must catch it with {expected:?}, found: {error}");
+}
+
+#[test]
+fn missing_include_is_caught() {
+    let text = fs::read_to_string("cells/comparator.sym").unwrap();
+    let error = check_staged(&xschem(), "no_include", &text, RcFile::Kit, |folder| {
+        fs::remove_file(folder.join("comparator.spice")).unwrap();
+    })
+    .expect_err("a symbol whose included netlist is missing must fail");
+    println!("no_include: caught: {error}");
+    let _ = fs::remove_dir_all(folder_of("no_include"));
+    assert!(error.starts_with("xschem complained while netlisting"), "found: {error}");
+    assert!(error.contains("comparator.spice"), "the complaint names the file: {error}");
 }
 
 #[test]

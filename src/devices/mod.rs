@@ -1,8 +1,10 @@
 // Device fitting
 
 pub mod mismatch;
+pub mod resistor;
 pub mod square_law;
 pub mod sweep;
+pub mod switch;
 pub mod table;
 
 use std::fs;

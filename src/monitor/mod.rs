@@ -1,0 +1,8 @@
+// The brown-out monitor block
+
+mod design;
+
+pub mod schematic;
+pub mod sizer;
+
+pub use design::*;
