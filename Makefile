@@ -59,7 +59,7 @@ signoff: views monitor-views
 signoff-comparator: views
 	signoff run signoff/comparator.toml
 
-# signoff refuses the slow bench under monitor.toml, so monitor_ramps.toml judges the slow rows in its place.
+# signoff refuses the ramp benches under monitor.toml, so monitor_ramps.toml judges the ramp rows in its place.
 signoff-monitor: monitor-views
 	status=0; signoff run signoff/monitor.toml || status=1; \
 		signoff run signoff/monitor_ramps.toml || status=1; exit $$status

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases, and from the review of the monitor and lean-comparator plan, whose findings 9 and 13 touch the comparator. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
+The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases, and from the review of the monitor and lean-comparator plan, whose findings 9 and 13 touch the comparator and findings 10 and 11 the monitor. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
 
 First review
 ------------
@@ -51,7 +51,7 @@ First review
      - serious
      - With no layout, every binding row of the monitor fails, and a release admits no pending row.
      - In this release the monitor is judged by ``signoff sim signoff/monitor.toml BENCHES --schematic`` and stays out of ``signoff run``.
-     - The monitor is not built yet, so this step has not run.
+     - Replaced by finding 11 of the monitor review (below). The monitor is judged by ``signoff run`` whole, and no release is cut while its layout items are pending.
    * - 7
      - CI time and fault copies on a 2-core machine
      - serious
@@ -97,6 +97,16 @@ Second review
      - Against the extracted delays of a3931a9's design the model's first-stage term was 16% high at ff and 25% low at ss, so one scale factor could not bring both within 5%, and a factor fitted at each corner on the same runs would agree by construction.
      - Only the first-stage term is calibrated, on one design, from its extracted o1 wiring capacitance and the o1 swing that ``sim/delay_calibration/run.py`` measures on each edge at vcm 0.9 and 1.5 V. Each level is kept relative to the model's own common source or balanced o1 and averaged over the CI corners, with one scale on the o1 capacitance for each edge and common mode. The agreement is tested on designs that the calibration did not use. The delay margin is 90% of the limit, and nothing else.
      - Calibrated (``fit/delay_calibration.csv``, rebuilt by ``make calibration`` in CI and by ``tests/delay_model.rs``). On the calibration design the falling edge lies within -3.7% to +5.5% of the extraction and the rising edge within -11.7% to +10.4%. On the second sizing kept in ``tests/cases/delay_second_design.toml`` (half the sink, not used by the calibration) the worst delay lies within 5% at tt and ss (-2.5% at ss) and 5.9% high at ff (5.206 us predicted, 4.917 us measured), a listed miss of ``tests/delay_model.rs``. The rising edge reads 22% to 56% high there, because the second-stage term of the rising edge takes M5's drive as twice the sink. The falling edge sets the delay row on every design sized so far.
+   * - 10
+     - Start-up in the ramp benches
+     - An ideal ibias source biases the comparator at vdd = 0 and hides its start-up, and a slow bench that takes the first crossing of ok through vdd/2 reads 0 V, where both sit at the start.
+     - Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets ibias only once vdd clears the mirror's VSG. The slow bench takes the rising threshold at the first crossing after vdd passes 1 V and the falling one at the first crossing after vdd has peaked, and prints its own edge count. No figure is printed for a crossing that is not found.
+     - Slow bench: ``tests/monitor_benches.rs`` runs ``benches/monitor/slow.sp`` on stand-ins whose ok sits at 0 V with vdd at the start, follows vdd to 0.6 V, or glitches between 0.90 and 0.98 V, and each reads the true thresholds within 1 mV with two edges. A glitch above 1 V counts four edges, and a stand-in that never crosses prints no threshold. On the monitor (``signoff/monitor_ramps.toml``) every sample of 30 at the three CI corners read thresholds near 2.9 V and 3.0 V with two edges. The fast bench's part of this finding comes with the fast-ramp bench, which is not built yet.
+   * - 11
+     - The monitor's CI gate
+     - ``signoff sim`` judges only the rows of the configuration that it reads and ignores ``signoff/pending``, so a configuration that lost its include would gate nothing.
+     - ``signoff/monitor.toml`` includes the locked limits, gives the monitor ``layout = ""``, and CI runs ``signoff run`` on it whole after the comparator's run. Each row's layout item stands in ``signoff/pending`` until the next release.
+     - ``.ci/run`` runs ``make signoff-monitor``, which runs ``signoff run`` on ``signoff/monitor.toml`` and on ``signoff/monitor_ramps.toml``, and fails when either fails. signoff refuses the slow bench under ``signoff/monitor.toml``, because the locked ramp never uses ``{vdd}`` and the locked rows give no reason, so the three slow rows' schematic items stand there with a ``tool:`` row. ``signoff/monitor_ramps.toml`` copies the locked corners and slow rows with a reason added and judges them, and ``tests/monitor_config.rs`` checks that the copies equal the locked rows and that ``signoff/monitor.toml`` keeps its include and ``layout = ""``.
    * - 13
      - Halving an odd sink
      - The fault patch halved M6 with an integer division, so a count of 7 became 3, a larger cut than its header says.

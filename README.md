@@ -1,6 +1,6 @@
 # jolly-pair
 
-jolly-pair sizes, draws and signs off the differential comparator of a brown-out detector on IHP SG13G2, built from the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos`. The design is a typed Rust value (`design/comparator.toml`). The tool writes its ngspice netlist, its GDS (through gds21) and its LEF (through lef21) from that value, and the installed command `signoff` judges the result.
+jolly-pair sizes, draws and signs off the differential comparator of a brown-out detector on IHP SG13G2, built from the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos`, and the brown-out monitor built around it with an `rhigh` divider. Each design is a typed Rust value (`design/comparator.toml`, `design/monitor.toml`). The tool writes the comparator's ngspice netlist, its GDS (through gds21) and its LEF (through lef21), and the monitor's xschem schematic, from those values, and the installed command `signoff` judges the result.
 
 ## Main job
 
@@ -8,7 +8,7 @@ jolly-pair sizes, draws and signs off the differential comparator of a brown-out
 make signoff
 ```
 
-This builds the tool, writes the views from the design value and runs `signoff run signoff/comparator.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, view and fault that is not built or not met yet.
+This builds the tool, writes the views from the design values and runs `signoff run` on `signoff/comparator.toml`, `signoff/monitor.toml` and `signoff/monitor_ramps.toml`, in that order. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, view and fault that is not built or not met yet. The monitor has no layout in this release, so both of its runs end `SIGNOFF OPEN` at best: each row's layout item stands in `signoff/pending` until the monitor is laid out.
 
 ## Tests
 
@@ -22,7 +22,7 @@ On a fresh clone `make test` first builds the tool and fits the devices into `bu
 make verilog-test
 ```
 
-CI runs `.ci/run`, which installs what it uses, rebuilds every view from source, runs the tests and the layout checks, runs the whole sign-off, writes the report, runs the Verilog test and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs the tests, rebuilds the fits, the designs and every view from source and compares them with the committed copies, runs the layout checks, runs the comparator's whole sign-off, writes the report, runs the Verilog test, runs both monitor configurations whole and prints `signoff/pending`.
 
 ## What you need
 
@@ -34,7 +34,7 @@ CI runs `.ci/run`, which installs what it uses, rebuilds every view from source,
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the testbench of the Verilog model |
 | Verilator 5 | a lint of the Verilog model in `make test` |
 | OpenROAD | reads the LEF view with the kit's technology LEF in `make test` |
-| xschem 3.4 | netlists `tests/cases/comparator_symbol_test.sch` with the symbol in `make test` |
+| xschem 3.4 | netlists the monitor's schematic into `cells/monitor.spice` with the kit's `xschemrc`, and `tests/cases/comparator_symbol_test.sch` with the comparator's symbol in `make test` |
 | KLayout 0.30, Magic 8.3, Netgen 1.5 | run by `signoff` |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | models and rule decks |
 
@@ -45,17 +45,21 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | Path | Contents |
 |---|---|
 | `src/` | the tool: the comparator's design value, sizer, report and datasheet in `src/comparator/`, and the shared device fitting, netlist and xschem symbol writers, MOS drawer, placement and routing, GDS and LEF writers |
+| `src/monitor/` | the monitor's design value, sizer and schematic writer |
 | `design/comparator.toml` | the design value, written by `make size` |
 | `design/prediction.csv` | the sizer's predicted figures of that design at every corner |
+| `design/monitor.toml`, `design/monitor_prediction.csv` | the monitor's design value and predictions, written by `make monitor-size` |
+| `cells/monitor.sch`, `cells/monitor.spice` | the monitor's xschem schematic, written by the tool, and its netlist, written by xschem (`make monitor-views`) |
 | `cells/comparator.spice` | the netlist, written by `make views` |
-| `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; `tests/cases/comparator_symbol_test.sch` stands in for the monitor that will place it |
+| `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; its `spice_sym_def` makes xschem write `.include comparator.spice` in place of an empty subcircuit, so the monitor's netlist pulls in the comparator's own netlist |
 | `cells/comparator.v` | the behavioural Verilog model with the worst measured delay, written by `make report` |
 | `cells/comparator_op.inc` | the replicas of MT, MTC and M6 that the `op` bench biases, written by `make views` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff`; the writer drops the semicolon that lef21 3.0.0-pre.2 puts after `MACRO comparator`, which OpenROAD refuses |
-| `benches/` | ngspice testbenches that `signoff` runs on the extracted netlist |
-| `tests/faults/` | the planted faults, each a patch of the design value that a fault run applies to a copy |
-| `fit/` | the fitted device summary and pair mismatch coefficients, written by `make fit` |
-| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `benches/` | ngspice testbenches that `signoff` runs on the comparator's extracted netlist |
+| `benches/monitor/` | the monitor's testbenches, run on its schematic netlist |
+| `tests/faults/` | the planted faults, each a patch that a fault run applies to a copy: of the comparator's design value, of its layout source, or of the monitor's schematic |
+| `fit/` | the fitted device summary and pair mismatch coefficients, the `rhigh` sheet resistance and mismatch, and the switch's on-resistance, written by `make fit` |
+| `signoff/` | the sign-off configurations, the locked specifications and the pending list |
 | `sim/hand_sizing/` | the decks behind the hand-calculated first sizes |
 | `sim/tail_window/` | `run.sh` prints the MT and MTC margins above saturation of `cells/comparator.spice` at every corner and crossing, at vcm 0.9 and 1.5 V and ibias 150, 200 and 250 nA (schematic level, not part of CI) |
 | `sim/delay_calibration/` | `run.py` measures the o1 levels and both delays of an extracted netlist at the CI corners, for `make delay-levels` and the delay calibration |
@@ -73,8 +77,13 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `views` | writes the netlist, the xschem symbol `cells/comparator.sym`, `build/gds/comparator.gds` and `build/lef/comparator.lef` from the design value; it never runs fitting and never reads sign-off output |
 | `calibration` | rebuilds the delay calibration `fit/delay_calibration.csv` from `fit/delay_levels.csv` and `fit/delay_calibration_design.toml` |
 | `delay-levels` | after `make signoff`, measures the o1 levels of the run's extraction into `build/delay_calibration/levels.csv` |
-| `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/`, and always fits again |
-| `signoff` | `make views`, then the whole sign-off |
+| `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/`, fits `rhigh` and the switch's on-resistance into `fit/rhigh.csv`, `fit/rhigh_mismatch.csv` and `fit/switch.csv`, and always fits again |
+| `signoff` | `make views monitor-views`, then the whole sign-off of both blocks |
+| `signoff-comparator` | `make views`, then `signoff run signoff/comparator.toml` |
+| `signoff-monitor` | `make monitor-views`, then `signoff run` on `signoff/monitor.toml` and `signoff/monitor_ramps.toml` |
+| `monitor-size` | sizes the monitor from `signoff/monitor.limits.toml`, the committed fits and `design/prediction.csv`, and writes `design/monitor.toml` and `design/monitor_prediction.csv` |
+| `monitor-views` | writes `cells/monitor.sch` from the design value, then `make monitor-netlist` |
+| `monitor-netlist` | netlists `cells/monitor.sch` with xschem and the kit's `xschemrc` into `cells/monitor.spice` (`scripts/monitor_netlist.sh`) |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, puts each planted fault's predicted figure beside the fault run's, and fails on a gain prediction more than 3 dB off or a worst delay more than 5% off that `signoff/pending` does not list |
 | `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay that the script finds in the run's `values.csv`, a second reading of the figure that the model took from `report.json` |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
@@ -131,6 +140,34 @@ The servo is a bench-only error amplifier that drives inn through a large induct
 
 Each prints what it found and the worst figure, and exits non-zero on a violation or on a missing or unreadable GDS. Where a script reads a rule more strictly than the kit's deck, its comment says so. LU.b counts every part of a shape and only ties with a contact under Metal1. The wide-metal check also measures a notch inside one polygon and the space between two wide lines, which the kit's deck passes (`rules/tests/test_kit_deck.py` lists both as known differences).
 
+## The monitor
+
+The monitor drives ok high while vdd is above its threshold. An `rhigh` divider of three series strings of one unit (R_top from vdd to the tap, R_mid from the tap to the node `low`, R_low from `low` to vss) feeds the tap to the comparator's inp, and vref drives inn. The comparator's out drives the first inverter, whose output `okb` drives the hysteresis switch (an hv NMOS from `low` to vss) and the second inverter, whose output is ok. While ok is high the switch is off, and the falling threshold is vref (R_top + R_mid + R_low) / (R_mid + R_low). While ok is low the switch shorts R_low, and the rising threshold is vref (R_top + R_mid) / R_mid.
+
+| Pin | Function |
+|---|---|
+| vdd, vss | monitored supply and ground |
+| vref | reference, 1.2 V nominal |
+| ibias | reference current for the comparator, sunk by the block |
+| ok | high while vdd is above the threshold |
+
+### Sizing the monitor
+
+`make monitor-size` picks the smallest whole counts whose thresholds land on the centres of the two threshold rows at vref (51, 34 and 2 units give 2.90 V and 3.00 V exactly at 1.2 V). The divider's current is budgeted from the supply stretch row with 10% margin, less the comparator's predicted supply scaled to the monitor's ibias, at 3.6 V, 125 C and the bcs resistor corner, where the divider draws most. That sets the unit's resistance. The unit's width is the narrowest of 0.5, 0.75, 1, 1.5, 2, 3, 4 and 6 um whose threshold spread (the comparator's predicted offset sigma times the tap ratio, with the divider's mismatch from the fitted `rhigh` coefficient, three sigma) fits within 90% of the falling-threshold stretch band, less the shift of the comparator's mean offset. The switch is the narrowest device at L = 0.45 um that moves the rising threshold by at most 1 mV at every MOS corner, resistor corner and temperature, with its gate at 3.0 V. The second inverter drives the 1 pF load through vdd/2 within 1% of the fast-ramp rows, and the first inverter, which drives two gates only, is drawn at the least width.
+
+The tool writes the schematic `cells/monitor.sch` from the design value with the kit's `rhigh`, `sg13_hv_nmos` and `sg13_hv_pmos` symbols and the comparator's own symbol, and xschem netlists it into `cells/monitor.spice`. The monitor's benches simulate the comparator's schematic netlist `cells/comparator.spice`, which is the netlist that the comparator's LVS compares with its layout and which `.include comparator.spice` in the monitor's netlist pulls in. They do not simulate the comparator's extraction, which is not committed.
+
+### Benches and configurations
+
+| Bench | Prints | Method |
+|---|---|---|
+| `monitor/slow` | `rising_v`, `falling_v`, `hysteresis_mv`, `edges` | vdd rises from 0 V to 3.6 V at 1 V/ms, holds 0.5 ms, falls to 2.7 V at 1 V/ms and holds 0.5 ms, with vref at 1.2 V. Each threshold is vdd where ok crosses the instantaneous vdd/2, interpolated: the rising one at the first crossing after vdd passes 1 V, the falling one at the first crossing after vdd has peaked. `edges` counts every crossing while vdd is above 1 V. A crossing that is not found prints no figure. |
+| `monitor/supply` | `supply_ua` | vdd held at 3.6 V and 125 C with ok high, the current into the monitor's vdd pin plus the ibias current; no figure when ok is under 0.9 vdd |
+
+Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets its bias current only once vdd clears the mirror's own VSG. An ideal source would bias the comparator at vdd = 0 and hide its start-up. The supply bench leaves the mirror's reference branch out of `supply_ua`.
+
+`signoff/monitor.toml` includes the locked limits, gives the monitor `layout = ""` and lists both benches. signoff refuses the slow bench there: a deck must use `{vdd}` when the corners hold different supplies and the row gives no reason, and the locked ramp drives vdd itself while the locked rows give no reason. The schematic items of the three slow rows therefore stand in `signoff/pending` with a `tool:` reason. `signoff/monitor_ramps.toml` holds copies of the locked corners and ramp rows, each with a `reason` that says why the corner's vdd does not apply, and signoff judges them there. `tests/monitor_config.rs` checks that the copies equal the locked rows. The hysteresis fault runs in that configuration.
+
 ## Faults
 
 | Fault | Patch | Must fail |
@@ -140,7 +177,8 @@ Each prints what it found and the worst figure, and exits non-zero on a violatio
 | `second_stage_bias_halved` | M6 at half its current: an even count halved, an odd count kept with a unit of half the width | `spec:delay` |
 | `tail_cascode_gate_on_ibias` | MTC's gate moved from vcasc to ibias, which puts MT in triode | `spec:mt_margin` |
 | `guard_ring_deleted` | the pair row drawn without its tap ring (a patch of `src/layout/mod.rs`) | `make check-layout`, which must print `guard ring missing around` |
+| `hysteresis_switch_off` | the monitor's switch gate wired to vss, so the switch never turns on (a patch of `cells/monitor.sch`, in `signoff/monitor_ramps.toml`) | `spec:hysteresis/schematic` |
 
-The circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design.
+The comparator's circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design. The monitor's fault is written by `tests/faults/make_monitor_patch.py` from the schematic, and CI runs it after `make monitor-views`.
 
-Never edit `cells/comparator.spice`, `cells/comparator.sym`, `lef/comparator.lef`, `design/comparator.toml` or `design/prediction.csv` directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
+Never edit `cells/comparator.spice`, `cells/comparator.sym`, `lef/comparator.lef`, `design/comparator.toml`, `design/prediction.csv` or the monitor's design value, predictions, schematic and netlist directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
