@@ -64,8 +64,8 @@ signoff-monitor: monitor-views
 	status=0; signoff run signoff/monitor.toml || status=1; \
 		signoff run signoff/monitor_ramps.toml || status=1; exit $$status
 
-# Size the monitor from its limits, the committed fit summaries and the comparator's predictions.
-monitor-size: $(TOOL)
+# Size the monitor from its limits, the committed fit summaries and the comparator's predictions and tables.
+monitor-size: $(TOOL) $(FITTED)
 	$(TOOL) monitor size --limits signoff/monitor.limits.toml --comparator design/prediction.csv \
 		--out design/monitor.toml --prediction design/monitor_prediction.csv
 
@@ -124,6 +124,33 @@ ibias-ends: views
 		"CMRR, stretch" "Input offset at 3 sigma, stretch"
 
 # The own layout checks all run, so one failure does not hide the others.
+# The monitor's crossing study runs its benches at the resistor and MOS crossings, outside CI.
+MONITOR_CROSSINGS := ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,sf_m40,sf_125,fs_m40,fs_125
+MONITOR_BENCHES := slow supply
+.PHONY: monitor-crossings monitor-mc500
+monitor-crossings: monitor-views
+	signoff sim signoff/monitor_crossings.toml $(MONITOR_BENCHES) --schematic --corner $(MONITOR_CROSSINGS) \
+		--out build/monitor_crossings > build/monitor_crossings.log
+	mv build/monitor_crossings.log build/monitor_crossings/sim.log
+	DESIGN=design/monitor.toml scripts/sim_report.sh build/monitor_crossings doc/monitor_crossings.md "Crossing study of the monitor" \
+		"The monitor's benches ran on its schematic netlist at each crossing of signoff/monitor_crossings.toml: ss with the bcs resistor and ff with the wcs resistor, each at -40 C and 125 C, and sf and fs with the typical resistor at -40 C and 125 C, with the rows' own samples. The stretch rows are judged too; a stretch row does not bind." \
+		"signoff sim signoff/monitor_crossings.toml $(MONITOR_BENCHES) --schematic --corner MONITOR_CROSSINGS --out build/monitor_crossings" "$(MONITOR_BENCHES)" \
+		"Falling threshold, 2.90 V within 2%, mean and 3 sigma, on the slow ramp" \
+		"Rising threshold, 3.00 V within 2%, mean and 3 sigma, on the slow ramp" \
+		"Rising minus falling threshold, every mismatch sample, on the slow ramp" \
+		"Supply current at 3.6 V and 125 C with ok high, ibias and divider included"
+
+# The monitor's long Monte Carlo runs the slow bench with 500 samples at each CI corner, outside CI.
+monitor-mc500: monitor-views
+	signoff sim signoff/monitor_ramps.toml slow --schematic --samples 500 --out build/monitor_mc500 > build/monitor_mc500.log
+	mv build/monitor_mc500.log build/monitor_mc500/sim.log
+	DESIGN=design/monitor.toml scripts/sim_report.sh build/monitor_mc500 doc/monitor_mc500.md "500-sample Monte Carlo of the monitor" \
+		"The slow-ramp bench ran with 500 mismatch samples at each CI corner on the monitor's schematic netlist." \
+		"signoff sim signoff/monitor_ramps.toml slow --schematic --samples 500 --out build/monitor_mc500" "slow" \
+		"Falling threshold, 2.90 V within 2%, mean and 3 sigma, on the slow ramp" \
+		"Rising threshold, 3.00 V within 2%, mean and 3 sigma, on the slow ramp" \
+		"Rising minus falling threshold, every mismatch sample, on the slow ramp"
+
 .PHONY: check-layout
 check-layout: views
 	status=0; for check in guard_ring latchup wide_metal; do \

@@ -12,6 +12,7 @@ benches=${6:?$usage}
 shift 6
 [ "$#" -gt 0 ] || { echo "sim_report: name at least one row; $usage" >&2; exit 1; }
 table="$folder/spec/table.md"
+design=${DESIGN:-design/comparator.toml}
 log="$folder/sim.log"
 
 # refuse a run that left no table, no log or a missing row
@@ -40,7 +41,7 @@ changed=$(git status --porcelain 2>/dev/null | grep -q . && echo ", with uncommi
     echo
     echo "$summary"
     echo "The run is \`$command\` on commit $commit$changed."
-    echo "The design value of that commit says of itself: $(git show HEAD:design/comparator.toml 2>/dev/null | head -n 1 | sed 's/^# //')"
+    echo "The design value of that commit says of itself: $(git show "HEAD:$design" 2>/dev/null | head -n 1 | sed 's/^# //')"
     echo "Every figure below is signoff's own, copied from its table. This run is not a sign-off."
     echo
     grep -E "$pattern" "$table"

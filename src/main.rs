@@ -146,6 +146,13 @@ enum MonitorCommand {
         /// the comparator's own predictions, for its offset and supply
         #[arg(long, default_value = "design/prediction.csv")]
         comparator: PathBuf,
+        /// the comparator's design value and fitted tables, for its offset over temperature
+        #[arg(long, default_value = "design/comparator.toml")]
+        comparator_design: PathBuf,
+        #[arg(long, default_value = "build/fit")]
+        tables: PathBuf,
+        #[arg(long, default_value = "fit/mismatch.csv")]
+        mismatch: PathBuf,
         #[arg(long, default_value = "design/monitor.toml")]
         out: PathBuf,
         #[arg(long, default_value = "design/monitor_prediction.csv")]
@@ -171,13 +178,35 @@ fn monitor(command: MonitorCommand) -> Result<(), Error> {
             println!("monitor fit took {:.1} s", started.elapsed().as_secs_f64());
             Ok(())
         }
-        MonitorCommand::Size { limits, rhigh, rhigh_mismatch, switch, summary, comparator, out, prediction } => {
+        MonitorCommand::Size {
+            limits,
+            rhigh,
+            rhigh_mismatch,
+            switch,
+            summary,
+            comparator,
+            comparator_design,
+            tables,
+            mismatch,
+            out,
+            prediction,
+        } => {
             let limits = monitor_sizer::MonitorLimits::read(&limits)?;
             let rhigh = devices::resistor::RhighFit::load(&rhigh, &rhigh_mismatch)?;
             let switch = devices::switch::SwitchFit::load(&switch)?;
             let summary = devices::read_summary(&summary)?;
             let comparator = monitor_sizer::read_comparator(&comparator)?;
-            let inputs = monitor_sizer::Inputs { limits: &limits, rhigh: &rhigh, switch: &switch, summary: &summary, comparator: &comparator };
+            let design = Comparator::load(&comparator_design)?;
+            let devices = sizer::Devices::load(&tables, &mismatch, &monitor_sizer::drift_corners(&limits))?;
+            let model = monitor_sizer::ComparatorModel { design: &design, devices: &devices };
+            let inputs = monitor_sizer::Inputs {
+                limits: &limits,
+                rhigh: &rhigh,
+                switch: &switch,
+                summary: &summary,
+                comparator: &comparator,
+                model: &model,
+            };
             let sizing = monitor_sizer::size(&inputs)?;
             for note in &sizing.notes {
                 println!("monitor size: {note}");

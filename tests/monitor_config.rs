@@ -151,3 +151,25 @@ fn the_patch_script_refuses_a_schematic_it_cannot_read() {
     let run = make_patch(&folder.join("missing.sch"), &folder.join("patch"));
     assert!(!run.status.success(), "a missing schematic must be refused");
 }
+
+#[test]
+fn the_crossing_study_copies_the_locked_rows_and_corners() {
+    let locked = read(LOCKED);
+    let crossings = read("signoff/monitor_crossings.toml");
+
+    // Each row equals the locked one, less its corner list and the added reason.
+    let rows = crossings.get("spec").unwrap().as_array().unwrap();
+    assert!(!rows.is_empty());
+    for copy in rows {
+        let name = copy.get("name").and_then(|text| text.as_str()).unwrap();
+        let original = named(&locked, "spec", name).unwrap_or_else(|| panic!("the locked file has no row {name}"));
+        assert_eq!(without(original, &["corners"]), without(copy, &["reason"]), "row {name} differs from the locked one");
+        println!("crossing row {name}: equal to the locked row");
+    }
+
+    // The CI corners are the locked ones.
+    for corner in locked.get("corner").unwrap().as_array().unwrap() {
+        let name = corner.get("name").and_then(|text| text.as_str()).unwrap();
+        assert_eq!(named(&crossings, "corner", name), Some(corner), "corner {name} differs from the locked one");
+    }
+}

@@ -6,7 +6,11 @@ use std::path::{Path, PathBuf};
 use jolly_pair::devices::read_summary;
 use jolly_pair::devices::resistor::RhighFit;
 use jolly_pair::devices::switch::SwitchFit;
-use jolly_pair::monitor::sizer::{self, counts, divider_sigma, read_comparator, thresholds, Inputs, MonitorLimits};
+use jolly_pair::comparator::sizer::Devices;
+use jolly_pair::comparator::Comparator;
+use jolly_pair::monitor::sizer::{
+    self, counts, divider_sigma, drift, drift_corners, read_comparator, thresholds, ComparatorModel, Inputs, MonitorLimits,
+};
 use jolly_pair::monitor::{Divider, Monitor};
 
 fn limits() -> MonitorLimits {
@@ -19,6 +23,13 @@ fn rhigh() -> RhighFit {
 
 fn switch() -> SwitchFit {
     SwitchFit::load(Path::new("fit/switch.csv")).expect("the switch fit loads")
+}
+
+fn comparator_parts(limits: &MonitorLimits) -> (Comparator, Devices) {
+    let design = Comparator::load(Path::new("design/comparator.toml")).unwrap();
+    let devices = Devices::load(Path::new("build/fit"), Path::new("fit/mismatch.csv"), &drift_corners(limits))
+        .expect("the fitted tables in build/fit load; make test fits them first");
+    (design, devices)
 }
 
 fn scratch(name: &str, text: &str) -> PathBuf {
@@ -99,7 +110,10 @@ fn the_committed_design_is_what_the_sizer_writes() {
     let switch = switch();
     let summary = read_summary(Path::new("fit/summary.csv")).unwrap();
     let comparator = read_comparator(Path::new("design/prediction.csv")).unwrap();
-    let inputs = Inputs { limits: &limits, rhigh: &rhigh, switch: &switch, summary: &summary, comparator: &comparator };
+    let (design, devices) = comparator_parts(&limits);
+    let model = ComparatorModel { design: &design, devices: &devices };
+    let inputs =
+        Inputs { limits: &limits, rhigh: &rhigh, switch: &switch, summary: &summary, comparator: &comparator, model: &model };
     let sizing = sizer::size(&inputs).unwrap();
     let committed = Monitor::load(Path::new("design/monitor.toml")).unwrap();
     assert_eq!(sizing.design, committed);
@@ -196,7 +210,10 @@ fn a_garbled_or_missing_comparator_prediction_fails() {
     let rhigh = rhigh();
     let switch = switch();
     let summary = read_summary(Path::new("fit/summary.csv")).unwrap();
-    let inputs = Inputs { limits: &limits, rhigh: &rhigh, switch: &switch, summary: &summary, comparator: &comparator };
+    let (design, devices) = comparator_parts(&limits);
+    let model = ComparatorModel { design: &design, devices: &devices };
+    let inputs =
+        Inputs { limits: &limits, rhigh: &rhigh, switch: &switch, summary: &summary, comparator: &comparator, model: &model };
     let error = sizer::size(&inputs).err().expect("a missing supply prediction fails");
     println!("refused: {}", error.0);
 }
@@ -220,4 +237,29 @@ fn limits_without_a_row_or_with_mixed_references_fail() {
     // an unknown resistor corner
     let unknown = locked.replacen("res = \"wcs\"", "res = \"nokit\"", 1);
     assert!(MonitorLimits::read(&scratch("unknown_res.toml", &unknown)).is_err());
+}
+
+#[test]
+fn drift_is_the_tap_ratio_times_the_offset_spread() {
+    let limits = limits();
+    let (design, devices) = comparator_parts(&limits);
+    let model = ComparatorModel { design: &design, devices: &devices };
+    let corners = drift_corners(&limits);
+
+    // hand sum from the comparator's own offset at each temperature
+    let mut offsets = Vec::new();
+    for corner in corners.iter().filter(|corner| corner.process == "tt") {
+        let op = jolly_pair::comparator::sizer::operating_point(&design, &devices, corner, corner.vcm, corner.ibias, corner.vdd / 2.0).unwrap();
+        let (mean, _) = jolly_pair::comparator::sizer::offset(&design, &devices, corner, &op).unwrap();
+        println!("tt at {} C: mean offset {mean:.4} mV", corner.temp_c);
+        offsets.push(mean);
+    }
+    let spread = offsets.iter().copied().fold(f64::MIN, f64::max) - offsets.iter().copied().fold(f64::MAX, f64::min);
+    let predicted = drift(&model, &corners, "tt", 87.0 / 36.0).unwrap();
+    println!("drift at tt: {predicted:.4} mV, hand {:.4} mV", spread * 87.0 / 36.0);
+    assert!((predicted - spread * 87.0 / 36.0).abs() < 1e-12);
+    assert!(predicted >= 0.0);
+
+    // a process with no corners fails
+    assert!(drift(&model, &corners, "nokit", 2.0).is_err());
 }

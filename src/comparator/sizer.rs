@@ -496,7 +496,7 @@ fn instance_terms(design: &Comparator, name: &str, device: &Wide, devices: &Devi
 }
 
 // Input offset: the systematic part from VSG5 against VSG3, and one sigma of mismatch, in mV.
-fn offset(design: &Comparator, devices: &Devices, corner: &Corner, op: &OperatingPoint) -> Result<(f64, f64), Error> {
+pub fn offset(design: &Comparator, devices: &Devices, corner: &Corner, op: &OperatingPoint) -> Result<(f64, f64), Error> {
     let pair = wide(design, "M1")?;
     let load = wide(design, "M3")?;
     let n = devices.mismatch.get(Device::HvNmos)?;

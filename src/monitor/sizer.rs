@@ -4,7 +4,8 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
 
-use crate::comparator::{Kind, GRID_UM, MIN_FINGER_UM, MIN_LENGTH_UM};
+use crate::comparator::sizer::{self as comparator_sizer, Corner, Devices};
+use crate::comparator::{Comparator, Kind, GRID_UM, MIN_FINGER_UM, MIN_LENGTH_UM};
 use crate::devices::resistor::RhighFit;
 use crate::devices::switch::SwitchFit;
 use crate::devices::SummaryRow;
@@ -275,6 +276,7 @@ pub struct Prediction {
     pub supply_ua: f64,
     pub divider_ua: f64,
     pub switch_ratio: f64,
+    pub drift_mv: f64,
 }
 
 pub struct Sizing {
@@ -338,12 +340,56 @@ fn drive_width(summary: &[SummaryRow], kind: Kind, vdd: f64, load_f: f64, second
     Ok(width)
 }
 
+/// The comparator's design and fitted tables, for its offset at other temperatures.
+pub struct ComparatorModel<'a> {
+    pub design: &'a Comparator,
+    pub devices: &'a Devices,
+}
+
+/// The comparator corners at which the drift is predicted: each temperature of the fitted tables.
+pub fn drift_corners(limits: &MonitorLimits) -> Vec<Corner> {
+    let falling = (limits.falling.0 + limits.falling.1) / 2.0;
+    let mut corners = Vec::new();
+    for corner in &limits.corners {
+        for temp_c in TEMPS_C {
+            corners.push(Corner {
+                name: format!("{}_{temp_c}", corner.name),
+                process: corner.process.clone(),
+                vdd: falling,
+                temp_c: temp_c as i32,
+                vcm: corner.vref,
+                ibias: corner.ibias,
+                cload: corner.cload,
+            });
+        }
+    }
+    corners
+}
+
+/// The falling threshold's drift at one process, in mV: the tap ratio times the spread of the comparator's mean
+/// offset (in mV) over temperature. The divider's ratio is the same at every temperature, because its units match.
+pub fn drift(model: &ComparatorModel, corners: &[Corner], process: &str, ratio: f64) -> Result<f64, Error> {
+    let mut offsets = Vec::new();
+    for corner in corners.iter().filter(|corner| corner.process == process) {
+        let op = comparator_sizer::operating_point(model.design, model.devices, corner, corner.vcm, corner.ibias, corner.vdd / 2.0)?;
+        let (mean, _) = comparator_sizer::offset(model.design, model.devices, corner, &op)?;
+        offsets.push(mean);
+    }
+    if offsets.len() < 2 {
+        return Err(Error(format!("the drift at {process} needs the offset at two temperatures at least")));
+    }
+    let greatest = offsets.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let least = offsets.iter().copied().fold(f64::INFINITY, f64::min);
+    Ok(ratio * (greatest - least))
+}
+
 pub struct Inputs<'a> {
     pub limits: &'a MonitorLimits,
     pub rhigh: &'a RhighFit,
     pub switch: &'a SwitchFit,
     pub summary: &'a [SummaryRow],
     pub comparator: &'a [ComparatorCorner],
+    pub model: &'a ComparatorModel<'a>,
 }
 
 pub fn size(inputs: &Inputs) -> Result<Sizing, Error> {
@@ -461,6 +507,7 @@ pub fn size(inputs: &Inputs) -> Result<Sizing, Error> {
     design.check().map_err(Error)?;
 
     // predict each corner
+    let drift_corners = drift_corners(limits);
     let mut predictions = Vec::new();
     let mut worst_switch_ratio: f64 = 0.0;
     let mut worst_divider_ua: f64 = 0.0;
@@ -486,6 +533,7 @@ pub fn size(inputs: &Inputs) -> Result<Sizing, Error> {
             supply_ua: comparator_supply(entry, corner.ibias) + divider_ua,
             divider_ua,
             switch_ratio,
+            drift_mv: drift(inputs.model, &drift_corners, &corner.process, design.divider.falling_ratio())?,
         });
     }
 
@@ -517,6 +565,7 @@ pub fn prediction_csv(sizing: &Sizing, notice: &str) -> String {
         let _ = writeln!(text, "supply,{corner},with the divider,{:.3},uA", prediction.supply_ua);
         let _ = writeln!(text, "divider,{corner},current,{:.3},uA", prediction.divider_ua);
         let _ = writeln!(text, "switch,{corner},ron over r_low,{:.5},ratio", prediction.switch_ratio);
+        let _ = writeln!(text, "drift,{corner},-40 C to 125 C,{:.2},mV", prediction.drift_mv);
     }
     let _ = writeln!(text, "divider,every resistor corner,largest current,{:.3},uA", sizing.worst_divider_ua);
     text
