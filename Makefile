@@ -126,7 +126,7 @@ ibias-ends: views
 # The own layout checks all run, so one failure does not hide the others.
 # The monitor's crossing study runs its benches at the resistor and MOS crossings, outside CI.
 MONITOR_CROSSINGS := ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,sf_m40,sf_125,fs_m40,fs_125
-MONITOR_BENCHES := slow supply
+MONITOR_BENCHES := slow supply temperature
 .PHONY: monitor-crossings monitor-mc500
 monitor-crossings: monitor-views
 	signoff sim signoff/monitor_crossings.toml $(MONITOR_BENCHES) --schematic --corner $(MONITOR_CROSSINGS) \
@@ -138,7 +138,8 @@ monitor-crossings: monitor-views
 		"Falling threshold, 2.90 V within 2%, mean and 3 sigma, on the slow ramp" \
 		"Rising threshold, 3.00 V within 2%, mean and 3 sigma, on the slow ramp" \
 		"Rising minus falling threshold, every mismatch sample, on the slow ramp" \
-		"Supply current at 3.6 V and 125 C with ok high, ibias and divider included"
+		"Supply current at 3.6 V and 125 C with ok high, ibias and divider included" \
+		"Falling threshold's greatest minus least value from -40 C to 125 C"
 
 # The monitor's long Monte Carlo runs the slow bench with 500 samples at each CI corner, outside CI.
 monitor-mc500: monitor-views

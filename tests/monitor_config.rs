@@ -6,7 +6,8 @@ use std::process::Command;
 
 const LOCKED: &str = "signoff/monitor.limits.toml";
 const STAND_IN: &str = "signoff/monitor_ramps.toml";
-const SLOW_ROWS: [&str; 4] = ["falling_threshold", "rising_threshold", "hysteresis", "falling_threshold_stretch"];
+const RAMP_ROWS: [&str; 6] =
+    ["falling_threshold", "rising_threshold", "hysteresis", "falling_threshold_stretch", "drift", "drift_stretch"];
 
 fn read(path: &str) -> toml::Value {
     fs::read_to_string(path).unwrap().parse().unwrap_or_else(|error| panic!("{path} does not parse: {error}"))
@@ -26,7 +27,7 @@ fn without(entry: &toml::Value, keys: &[&str]) -> toml::value::Table {
 }
 
 #[test]
-fn the_stand_in_copies_the_locked_corners_and_slow_rows() {
+fn the_stand_in_copies_the_locked_corners_and_ramp_rows() {
     let locked = read(LOCKED);
     let stand_in = read(STAND_IN);
 
@@ -37,8 +38,8 @@ fn the_stand_in_copies_the_locked_corners_and_slow_rows() {
         assert_eq!(locked.get(key), stand_in.get(key), "the stand-in's {key} differs");
     }
 
-    // compare each slow row, less the added reason
-    for row in SLOW_ROWS {
+    // compare each ramp row, less the added reason
+    for row in RAMP_ROWS {
         let original = named(&locked, "spec", row).unwrap_or_else(|| panic!("the locked file has no row {row}"));
         let copy = named(&stand_in, "spec", row).unwrap_or_else(|| panic!("the stand-in has no row {row}"));
         assert_eq!(without(original, &[]), without(copy, &["reason"]), "row {row} differs from the locked one");
@@ -49,7 +50,7 @@ fn the_stand_in_copies_the_locked_corners_and_slow_rows() {
 
     // It holds no other row, so it judges nothing the locked file does not.
     let rows = stand_in.get("spec").unwrap().as_array().unwrap();
-    assert_eq!(rows.len(), SLOW_ROWS.len());
+    assert_eq!(rows.len(), RAMP_ROWS.len());
 }
 
 #[test]
@@ -58,7 +59,7 @@ fn the_monitor_configuration_includes_the_lock_and_has_no_layout() {
     assert_eq!(config.get("include").and_then(|text| text.as_str()), Some(LOCKED));
     let library = config.get("library").unwrap();
     assert_eq!(library.get("layout").and_then(|text| text.as_str()), Some(""));
-    for bench in ["slow", "supply"] {
+    for bench in ["slow", "temperature", "supply"] {
         assert!(named(&config, "bench", bench).is_some(), "signoff/monitor.toml lists no bench {bench}");
     }
 

@@ -162,6 +162,7 @@ The tool writes the schematic `cells/monitor.sch` from the design value with the
 | Bench | Prints | Method |
 |---|---|---|
 | `monitor/slow` | `rising_v`, `falling_v`, `hysteresis_mv`, `edges` | vdd rises from 0 V to 3.6 V at 1 V/ms, holds 0.5 ms, falls to 2.7 V at 1 V/ms and holds 0.5 ms, with vref at 1.2 V. Each threshold is vdd where ok crosses the instantaneous vdd/2, interpolated: the rising one at the first crossing after vdd passes 1 V, the falling one at the first crossing after vdd has peaked. `edges` counts every crossing while vdd is above 1 V. A crossing that is not found prints no figure. |
+| `monitor/temperature` | `falling_m40_v`, `falling_27_v`, `falling_85_v`, `falling_125_v`, `drift_mv` | one run loops over -40, 27, 85 and 125 C; each pass raises vdd to 3.6 V at 10 V/ms, holds 0.2 ms and lowers it at the locked 1 V/ms to 2.7 V, and reads the falling threshold as the slow bench does. `drift_mv` is the greatest minus the least threshold and is printed only when all four exist. At tt and 27 C its threshold equals the slow bench's within 2 mV (`tests/monitor_temperature.rs`). |
 | `monitor/supply` | `supply_ua` | vdd held at 3.6 V and 125 C with ok high, the current into the monitor's vdd pin plus the ibias current; no figure when ok is under 0.9 vdd |
 
 Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets its bias current only once vdd clears the mirror's own VSG. An ideal source would bias the comparator at vdd = 0 and hide its start-up. The supply bench leaves the mirror's reference branch out of `supply_ua`.
