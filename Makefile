@@ -6,7 +6,8 @@ TOOL := target/debug/jolly-pair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
 .PHONY: hand size views fit calibration delay-levels signoff signoff-comparator signoff-monitor report mc500 crossings \
-	ibias-ends test lock clean monitor-size monitor-views monitor-schematic monitor-netlist
+	ibias-ends test lock clean monitor-size monitor-views monitor-schematic monitor-netlist monitor-symbol \
+	monitor-report
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --locked --bin jolly-pair
@@ -70,8 +71,17 @@ monitor-size: $(TOOL) $(FITTED)
 		--out design/monitor.toml --prediction design/monitor_prediction.csv
 
 # The schematic comes from the design value, and xschem netlists it with the kit's xschemrc.
-monitor-views: monitor-schematic
+monitor-views: monitor-schematic monitor-symbol
 	$(MAKE) monitor-netlist
+
+monitor-symbol: $(TOOL)
+	$(TOOL) monitor symbol --out cells/monitor.sym
+
+# The monitor's prediction table and datasheet, run after make signoff-monitor.
+monitor-report: $(TOOL)
+	$(TOOL) monitor report --prediction design/monitor_prediction.csv --run build/signoff/monitor \
+		--ramps build/signoff/monitor-ramps --limits signoff/monitor.limits.toml \
+		--out doc/monitor_prediction.md --datasheet doc/monitor_datasheet.md
 
 monitor-schematic: $(TOOL)
 	$(TOOL) monitor schematic --design design/monitor.toml --out cells/monitor.sch

@@ -3,6 +3,7 @@
 use std::fmt;
 
 use crate::comparator::Comparator;
+use crate::monitor::PORTS as MONITOR_PORTS;
 use crate::Error;
 
 /// The xschem release and file format the symbol is written for.
@@ -41,6 +42,15 @@ impl fmt::Display for Direction {
     }
 }
 
+/// Where xschem finds what a cell holds when it netlists a schematic that places the cell's symbol.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Contents {
+    /// the cell's netlist `<cell>.spice`, which the symbol includes through spice_sym_def
+    Netlist,
+    /// the cell's schematic `<cell>.sch` beside the symbol, which xschem descends into
+    Schematic,
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Side {
     Left,
@@ -49,7 +59,7 @@ enum Side {
     Bottom,
 }
 
-/// Where a port sits: the pin's point, the point where its stub meets the body, and its marks.
+/// Where a comparator port sits: the pin's point, the point where its stub meets the body, and its marks.
 #[derive(Debug, Clone, Copy)]
 struct Place {
     side: Side,
@@ -88,19 +98,53 @@ pub struct Pin {
     pub direction: Direction,
 }
 
-/// The pins of the comparator's symbol, in `.subckt` order, with their directions.
-pub fn pins(design: &Comparator) -> Result<Vec<Pin>, Error> {
-    if design.cell.is_empty() {
+/// A pin name's text and where it is drawn.
+struct Label {
+    at: (i32, i32),
+    mirror: u8,
+}
+
+struct DrawnPin {
+    pin: Pin,
+    point: (i32, i32),
+    body: (i32, i32),
+    label: Label,
+    sign: Option<&'static str>,
+}
+
+/// Everything drawn on a symbol: the body's outline, the pins in `.subckt` order and the two name texts.
+struct Drawing {
+    outline: Vec<(i32, i32)>,
+    pins: Vec<DrawnPin>,
+    symbol_name: String,
+    instance_name: String,
+}
+
+// check the names
+fn check_pins(cell: &str, names: &[&str]) -> Result<(), Error> {
+    if cell.is_empty() {
         return Err(Error("the symbol needs a cell name, and the design's is empty".into()));
     }
-    if design.ports.is_empty() {
-        return Err(Error(format!("cell {} has no ports, so it has no symbol", design.cell)));
+    if names.is_empty() {
+        return Err(Error(format!("cell {cell} has no ports, so it has no symbol")));
     }
+    for (index, name) in names.iter().enumerate() {
+        if names[..index].contains(name) {
+            return Err(Error(format!("cell {cell}: port {name} is listed twice")));
+        }
+        if name.is_empty() || name.chars().any(|character| character.is_whitespace() || "{}\\".contains(character)) {
+            return Err(Error(format!("cell {cell}: port {name:?} is no name that xschem can carry")));
+        }
+    }
+    Ok(())
+}
+
+/// The pins of the comparator's symbol, in `.subckt` order, with their directions.
+pub fn pins(design: &Comparator) -> Result<Vec<Pin>, Error> {
+    let names: Vec<&str> = design.ports.iter().map(String::as_str).collect();
+    check_pins(&design.cell, &names)?;
     let mut pins: Vec<Pin> = Vec::new();
     for port in &design.ports {
-        if pins.iter().any(|pin| &pin.name == port) {
-            return Err(Error(format!("cell {}: port {port} is listed twice", design.cell)));
-        }
         let Some(place) = place(port) else {
             return Err(Error(format!("cell {}: port {port:?} has no place on the comparator symbol", design.cell)));
         };
@@ -109,65 +153,162 @@ pub fn pins(design: &Comparator) -> Result<Vec<Pin>, Error> {
     Ok(pins)
 }
 
-/// The xschem symbol of the design's cell; `source` names the design file in the generated notice.
-pub fn symbol(design: &Comparator, source: &str) -> Result<String, Error> {
-    let pins = pins(design)?;
+/// The monitor's pins in `.subckt` order, with the directions of the pin symbols in its schematic.
+pub fn monitor_pins() -> Vec<Pin> {
+    MONITOR_PORTS
+        .iter()
+        .map(|port| {
+            let direction = match *port {
+                "vdd" | "vss" => Direction::InOut,
+                "ok" => Direction::Out,
+                _ => Direction::In,
+            };
+            Pin { name: port.to_string(), direction }
+        })
+        .collect()
+}
+
+// the triangle, with each label beside its stub
+fn comparator_drawing(design: &Comparator) -> Result<Drawing, Error> {
+    let mut drawn = Vec::new();
+    for pin in pins(design)? {
+        let place = place(&pin.name).expect("pins() placed every port");
+        let (x, y) = place.pin;
+        let label = match place.side {
+            Side::Left => Label { at: (x, y - 14), mirror: 0 },
+            Side::Right => Label { at: (x, y - 14), mirror: 1 },
+            Side::Top => Label { at: (x + 4, y), mirror: 0 },
+            Side::Bottom => Label { at: (x + 4, y - 14), mirror: 0 },
+        };
+        drawn.push(DrawnPin { pin, point: place.pin, body: place.body, label, sign: place.sign });
+    }
+    Ok(Drawing {
+        outline: TRIANGLE.to_vec(),
+        pins: drawn,
+        symbol_name: "T {@symname} -60 -6 0 0 0.2 0.2 {}".into(),
+        instance_name: "T {@name} 30 -40 0 0 0.2 0.2 {}".into(),
+    })
+}
+
+// Space n pins 40 apart about the middle of a side, so every pin lands on the 20 grid.
+fn spread(index: usize, count: usize) -> i32 {
+    40 * index as i32 - 20 * (count as i32 - 1)
+}
+
+// A box with vdd on top, vss below, inputs and other pins on the left and outputs on the right.
+fn box_drawing(pins: &[Pin]) -> Drawing {
+    let side_of = |pin: &Pin| match (pin.name.as_str(), pin.direction) {
+        ("vdd", _) => Side::Top,
+        ("vss", _) => Side::Bottom,
+        (_, Direction::Out) => Side::Right,
+        _ => Side::Left,
+    };
+    let count = |side: Side| pins.iter().filter(|pin| side_of(pin) == side).count();
+    let rows = count(Side::Left).max(count(Side::Right)).max(1);
+    let columns = count(Side::Top).max(count(Side::Bottom)).max(1);
+    let half_height = (20 * (rows as i32 - 1) + 40).max(60);
+    let half_width = (20 * (columns as i32 - 1) + 40).max(80);
+
+    let mut drawn = Vec::new();
+    for pin in pins {
+        let side = side_of(pin);
+        let index = pins[..drawn.len()].iter().filter(|earlier| side_of(earlier) == side).count();
+        let along = spread(index, count(side));
+        let (point, body, label) = match side {
+            Side::Left => ((-half_width - 20, along), (-half_width, along), Label { at: (-half_width + 5, along - 8), mirror: 0 }),
+            Side::Right => ((half_width + 20, along), (half_width, along), Label { at: (half_width - 5, along - 8), mirror: 1 }),
+            Side::Top => ((along, -half_height - 20), (along, -half_height), Label { at: (along + 4, -half_height + 4), mirror: 0 }),
+            Side::Bottom => ((along, half_height + 20), (along, half_height), Label { at: (along + 4, half_height - 18), mirror: 0 }),
+        };
+        drawn.push(DrawnPin { pin: pin.clone(), point, body, label, sign: None });
+    }
+    Drawing {
+        outline: vec![(-half_width, -half_height), (half_width, -half_height), (half_width, half_height), (-half_width, half_height)],
+        pins: drawn,
+        symbol_name: "T {@symname} 0 -6 0 0 0.2 0.2 {hcenter=true}".into(),
+        instance_name: format!("T {{@name}} 20 {} 0 0 0.2 0.2 {{}}", -half_height - 24),
+    }
+}
+
+// xschem reads a backslash, an open brace and a close brace inside a braced field as markup.
+fn escape(text: &str) -> String {
+    text.replace('\\', "\\\\").replace('{', "\\{").replace('}', "\\}")
+}
+
+fn write(cell: &str, notice: &str, contents: Contents, drawing: &Drawing) -> String {
     let mut text = String::new();
 
     // xschem reads a file's first record as its version; the notice is a comment inside it, as in xschem's own library.
     text.push_str(&format!("v {{xschem version={XSCHEM_VERSION} file_version={FILE_VERSION}\n"));
-    text.push_str(&format!("* Generated by `jolly-pair views` from {source}; edit the design value, not this file.\n"));
+    for line in notice.lines() {
+        text.push_str(&format!("* {}\n", escape(line)));
+    }
     text.push_str("}\n");
     text.push_str("G {}\n");
-    // Include the cell's netlist, because xschem writes an empty subcircuit for a symbol without a
-    // schematic. xschem then takes the call's pin order from the included .subckt line.
     text.push_str("K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n");
-    text.push_str(&format!("spice_sym_def=\".include {}.spice\"\n}}\n", design.cell));
+    match contents {
+        // Include the cell's netlist, because xschem writes an empty subcircuit for a symbol without a
+        // schematic. xschem then takes the call's pin order from the included .subckt line.
+        Contents::Netlist => text.push_str(&format!("spice_sym_def=\".include {cell}.spice\"\n}}\n")),
+        Contents::Schematic => text.push_str("}\n"),
+    }
     text.push_str("V {}\nS {}\nE {}\n");
 
     // the body and one stub a pin
-    for (index, from) in TRIANGLE.iter().enumerate() {
-        let to = TRIANGLE[(index + 1) % TRIANGLE.len()];
+    let outline = &drawing.outline;
+    for (index, from) in outline.iter().enumerate() {
+        let to = outline[(index + 1) % outline.len()];
         text.push_str(&format!("L 4 {} {} {} {} {{}}\n", from.0, from.1, to.0, to.1));
     }
-    for pin in &pins {
-        let place = place(&pin.name).expect("pins() placed every port");
-        text.push_str(&format!("L 4 {} {} {} {} {{}}\n", place.body.0, place.body.1, place.pin.0, place.pin.1));
+    for drawn in &drawing.pins {
+        text.push_str(&format!("L 4 {} {} {} {} {{}}\n", drawn.body.0, drawn.body.1, drawn.point.0, drawn.point.1));
     }
 
     // The pin boxes follow the port order, and sim_pinnumber says the same, so @pinlist is the .subckt order.
-    for (index, pin) in pins.iter().enumerate() {
-        let (x, y) = place(&pin.name).expect("pins() placed every port").pin;
+    for (index, drawn) in drawing.pins.iter().enumerate() {
+        let (x, y) = drawn.point;
         text.push_str(&format!(
             "B 5 {} {} {} {} {{name={} dir={} sim_pinnumber={}}}\n",
             x as f64 - 2.5,
             y as f64 - 2.5,
             x as f64 + 2.5,
             y as f64 + 2.5,
-            pin.name,
-            pin.direction,
+            drawn.pin.name,
+            drawn.pin.direction,
             index + 1
         ));
     }
 
-    // pin names beside their stubs, and the input signs inside the body
-    for pin in &pins {
-        let place = place(&pin.name).expect("pins() placed every port");
-        let (x, y) = place.pin;
-        let (tx, ty, mirror) = match place.side {
-            Side::Left => (x, y - 14, 0),
-            Side::Right => (x, y - 14, 1),
-            Side::Top => (x + 4, y, 0),
-            Side::Bottom => (x + 4, y - 14, 0),
-        };
-        text.push_str(&format!("T {{{}}} {tx} {ty} 0 {mirror} 0.15 0.15 {{}}\n", pin.name));
-        if let Some(sign) = place.sign {
-            text.push_str(&format!("T {{{sign}}} {} {} 0 0 0.3 0.3 {{}}\n", place.body.0 + 5, place.body.1 - 14));
+    // pin names, and any sign inside the body
+    for drawn in &drawing.pins {
+        let label = &drawn.label;
+        text.push_str(&format!("T {{{}}} {} {} 0 {} 0.15 0.15 {{}}\n", drawn.pin.name, label.at.0, label.at.1, label.mirror));
+        if let Some(sign) = drawn.sign {
+            text.push_str(&format!("T {{{sign}}} {} {} 0 0 0.3 0.3 {{}}\n", drawn.body.0 + 5, drawn.body.1 - 14));
         }
     }
-    text.push_str("T {@symname} -60 -6 0 0 0.2 0.2 {}\n");
-    text.push_str("T {@name} 30 -40 0 0 0.2 0.2 {}\n");
-    Ok(text)
+    text.push_str(&drawing.symbol_name);
+    text.push('\n');
+    text.push_str(&drawing.instance_name);
+    text.push('\n');
+    text
+}
+
+/// The xschem symbol of the design's cell; `source` names the design file in the generated notice.
+pub fn symbol(design: &Comparator, source: &str) -> Result<String, Error> {
+    let drawing = comparator_drawing(design)?;
+    let notice = format!("Generated by `jolly-pair views` from {source}; edit the design value, not this file.");
+    Ok(write(&design.cell, &notice, Contents::Netlist, &drawing))
+}
+
+/// A box symbol for `cell` with `pins` in `.subckt` order; `notice` is the generated-file notice.
+pub fn cell_symbol(cell: &str, pins: &[Pin], contents: Contents, notice: &str) -> Result<String, Error> {
+    let names: Vec<&str> = pins.iter().map(|pin| pin.name.as_str()).collect();
+    check_pins(cell, &names)?;
+    if cell.chars().any(|character| !(character.is_ascii_alphanumeric() || character == '_')) {
+        return Err(Error(format!("the cell name {cell:?} is no subcircuit name")));
+    }
+    Ok(write(cell, notice, contents, &box_drawing(pins)))
 }
 
 /// The pins of an xschem symbol in the order xschem lists them in `@pinlist`: by sim_pinnumber

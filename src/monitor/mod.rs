@@ -2,6 +2,7 @@
 
 mod design;
 
+pub mod report;
 pub mod schematic;
 pub mod sizer;
 
