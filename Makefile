@@ -136,7 +136,7 @@ ibias-ends: views
 # The own layout checks all run, so one failure does not hide the others.
 # The monitor's crossing study runs its benches at the resistor and MOS crossings, outside CI.
 MONITOR_CROSSINGS := ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,sf_m40,sf_125,fs_m40,fs_125
-MONITOR_BENCHES := slow supply temperature
+MONITOR_BENCHES := slow supply temperature fast
 .PHONY: monitor-crossings monitor-mc500
 monitor-crossings: monitor-views
 	signoff sim signoff/monitor_crossings.toml $(MONITOR_BENCHES) --schematic --corner $(MONITOR_CROSSINGS) \
@@ -149,7 +149,10 @@ monitor-crossings: monitor-views
 		"Rising threshold, 3.00 V within 2%, mean and 3 sigma, on the slow ramp" \
 		"Rising minus falling threshold, every mismatch sample, on the slow ramp" \
 		"Supply current at 3.6 V and 125 C with ok high, ibias and divider included" \
-		"Falling threshold's greatest minus least value from -40 C to 125 C"
+		"Falling threshold's greatest minus least value from -40 C to 125 C" \
+		"On the fast ramp, time from vdd falling through 2.90 V until ok is below the instantaneous vdd/2" \
+		"On the fast ramp, time from vdd rising through 3.00 V until ok is above the instantaneous vdd/2" \
+		"On the fast ramp, crossings of ok through the instantaneous vdd/2 while vdd is above 1 V"
 
 # The monitor's long Monte Carlo runs the slow bench with 500 samples at each CI corner, outside CI.
 monitor-mc500: monitor-views

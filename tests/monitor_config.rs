@@ -6,8 +6,17 @@ use std::process::Command;
 
 const LOCKED: &str = "signoff/monitor.limits.toml";
 const STAND_IN: &str = "signoff/monitor_ramps.toml";
-const RAMP_ROWS: [&str; 6] =
-    ["falling_threshold", "rising_threshold", "hysteresis", "falling_threshold_stretch", "drift", "drift_stretch"];
+const RAMP_ROWS: [&str; 9] = [
+    "falling_threshold",
+    "rising_threshold",
+    "hysteresis",
+    "falling_threshold_stretch",
+    "drift",
+    "drift_stretch",
+    "fast_fall",
+    "fast_rise",
+    "fast_edges",
+];
 
 fn read(path: &str) -> toml::Value {
     fs::read_to_string(path).unwrap().parse().unwrap_or_else(|error| panic!("{path} does not parse: {error}"))
@@ -59,7 +68,7 @@ fn the_monitor_configuration_includes_the_lock_and_has_no_layout() {
     assert_eq!(config.get("include").and_then(|text| text.as_str()), Some(LOCKED));
     let library = config.get("library").unwrap();
     assert_eq!(library.get("layout").and_then(|text| text.as_str()), Some(""));
-    for bench in ["slow", "temperature", "supply"] {
+    for bench in ["slow", "temperature", "fast", "supply"] {
         assert!(named(&config, "bench", bench).is_some(), "signoff/monitor.toml lists no bench {bench}");
     }
 
@@ -67,6 +76,8 @@ fn the_monitor_configuration_includes_the_lock_and_has_no_layout() {
     let stand_in = read(STAND_IN);
     let fault = named(&stand_in, "fault", "hysteresis_switch_off").expect("the stand-in plants the switch fault");
     assert_eq!(fault.get("fails").and_then(|text| text.as_str()), Some("spec:hysteresis/schematic"));
+    let fault = named(&stand_in, "fault", "ok_pulldown_long").expect("the stand-in plants the pull-down fault");
+    assert_eq!(fault.get("fails").and_then(|text| text.as_str()), Some("spec:fast_fall/schematic"));
 }
 
 fn scratch(name: &str) -> PathBuf {

@@ -163,11 +163,12 @@ The tool writes the schematic `cells/monitor.sch` from the design value with the
 |---|---|---|
 | `monitor/slow` | `rising_v`, `falling_v`, `hysteresis_mv`, `edges` | vdd rises from 0 V to 3.6 V at 1 V/ms, holds 0.5 ms, falls to 2.7 V at 1 V/ms and holds 0.5 ms, with vref at 1.2 V. Each threshold is vdd where ok crosses the instantaneous vdd/2, interpolated: the rising one at the first crossing after vdd passes 1 V, the falling one at the first crossing after vdd has peaked. `edges` counts every crossing while vdd is above 1 V. A crossing that is not found prints no figure. |
 | `monitor/temperature` | `falling_m40_v`, `falling_27_v`, `falling_85_v`, `falling_125_v`, `drift_mv` | one run loops over -40, 27, 85 and 125 C; each pass raises vdd to 3.6 V at 10 V/ms, holds 0.2 ms and lowers it at the locked 1 V/ms to 2.7 V, and reads the falling threshold as the slow bench does. `drift_mv` is the greatest minus the least threshold and is printed only when all four exist. At tt and 27 C its threshold equals the slow bench's within 2 mV (`tests/monitor_temperature.rs`). |
+| `monitor/fast` | `rising_us`, `falling_us`, `edges` | vdd rises from 0 V to 3.6 V at 1 V/us, holds 50 us, falls to 2.7 V at 1 V/us and holds 50 us, with a 2 ns step. `rising_us` runs from vdd rising through 3.00 V until ok is above vdd/2, `falling_us` from vdd falling through 2.90 V until ok is below it, each read on the edge that leaves ok where it is at that moment, so an ok that moved early reads a negative time and fails the row. `edges` counts every crossing while vdd is above 1 V, so a start-up glitch shows as a third edge. |
 | `monitor/supply` | `supply_ua` | vdd held at 3.6 V and 125 C with ok high, the current into the monitor's vdd pin plus the ibias current; no figure when ok is under 0.9 vdd |
 
 Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets its bias current only once vdd clears the mirror's own VSG. An ideal source would bias the comparator at vdd = 0 and hide its start-up. The supply bench leaves the mirror's reference branch out of `supply_ua`.
 
-`signoff/monitor.toml` includes the locked limits, gives the monitor `layout = ""` and lists both benches. signoff refuses the slow bench there: a deck must use `{vdd}` when the corners hold different supplies and the row gives no reason, and the locked ramp drives vdd itself while the locked rows give no reason. The schematic items of the three slow rows therefore stand in `signoff/pending` with a `tool:` reason. `signoff/monitor_ramps.toml` holds copies of the locked corners and ramp rows, each with a `reason` that says why the corner's vdd does not apply, and signoff judges them there. `tests/monitor_config.rs` checks that the copies equal the locked rows. The hysteresis fault runs in that configuration.
+`signoff/monitor.toml` includes the locked limits, gives the monitor `layout = ""` and lists both benches. signoff refuses the slow bench there: a deck must use `{vdd}` when the corners hold different supplies and the row gives no reason, and the locked ramp drives vdd itself while the locked rows give no reason. The schematic items of the three slow rows therefore stand in `signoff/pending` with a `tool:` reason. `signoff/monitor_ramps.toml` holds copies of the locked corners and ramp rows, each with a `reason` that says why the corner's vdd does not apply, and signoff judges them there. `tests/monitor_config.rs` checks that the copies equal the locked rows. Both monitor faults run in that configuration.
 
 ## Faults
 
@@ -179,7 +180,8 @@ Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink s
 | `tail_cascode_gate_on_ibias` | MTC's gate moved from vcasc to ibias, which puts MT in triode | `spec:mt_margin` |
 | `guard_ring_deleted` | the pair row drawn without its tap ring (a patch of `src/layout/mod.rs`) | `make check-layout`, which must print `guard ring missing around` |
 | `hysteresis_switch_off` | the monitor's switch gate wired to vss, so the switch never turns on (a patch of `cells/monitor.sch`, in `signoff/monitor_ramps.toml`) | `spec:hysteresis/schematic` |
+| `ok_pulldown_long` | the second inverter's NMOS drawn 450 um long in place of 0.45 um, so ok falls late on the fast ramp while the slow ramp still reads both thresholds (a patch of `cells/monitor.sch`, in `signoff/monitor_ramps.toml`) | `spec:fast_fall/schematic` |
 
-The comparator's circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design. The monitor's fault is written by `tests/faults/make_monitor_patch.py` from the schematic, and CI runs it after `make monitor-views`.
+The comparator's circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design. The monitor's faults are written by `tests/faults/make_monitor_patch.py` and `tests/faults/make_monitor_fast_patch.py` from the schematic, and CI runs both after `make monitor-views`.
 
 Never edit `cells/comparator.spice`, `cells/comparator.sym`, `lef/comparator.lef`, `design/comparator.toml`, `design/prediction.csv` or the monitor's design value, predictions, schematic and netlist directly. Change the generator and rebuild, because CI compares each committed copy with the one just built.
