@@ -166,6 +166,8 @@ The tool writes the schematic `cells/monitor.sch` from the design value with the
 | `monitor/fast` | `rising_us`, `falling_us`, `edges` | vdd rises from 0 V to 3.6 V at 1 V/us, holds 50 us, falls to 2.7 V at 1 V/us and holds 50 us, with a 2 ns step. `rising_us` runs from vdd rising through 3.00 V until ok is above vdd/2, `falling_us` from vdd falling through 2.90 V until ok is below it, each read on the edge that leaves ok where it is at that moment, so an ok that moved early reads a negative time and fails the row. `edges` counts every crossing while vdd is above 1 V, so a start-up glitch shows as a third edge. |
 | `monitor/supply` | `supply_ua` | vdd held at 3.6 V and 125 C with ok high, the current into the monitor's vdd pin plus the ibias current; no figure when ok is under 0.9 vdd |
 
+On the fast ramp ok stays low while vdd is under 1 V at every CI corner (its peak was 0.3 to 0.6 mV in the waveforms read once at each corner, without samples). Until vdd reaches the hv PMOS threshold (about 0.58 V at tt, 0.75 V at ss and 0.33 V at ff) the first inverter is off, okb sits at a few tens of mV set by leakage, and ok is held by its load. Past that point okb follows vdd, the second inverter's NMOS holds ok at 0 V and the switch closes. The comparator's out stays under 50 mV, because the mirror delivers no ibias yet and o1 follows vdd, which keeps the output PMOS off. The ibias node then charges at about 0.07 V/us from the mirror, so the comparator decides only after vdd has reached 3.6 V, and the rise time (0.68 to 0.98 us after vdd passes 3.00 V) is set by this start-up of the bias.
+
 Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets its bias current only once vdd clears the mirror's own VSG. An ideal source would bias the comparator at vdd = 0 and hide its start-up. The supply bench leaves the mirror's reference branch out of `supply_ua`.
 
 `signoff/monitor.toml` includes the locked limits, gives the monitor `layout = ""` and lists both benches. signoff refuses the slow bench there: a deck must use `{vdd}` when the corners hold different supplies and the row gives no reason, and the locked ramp drives vdd itself while the locked rows give no reason. The schematic items of the three slow rows therefore stand in `signoff/pending` with a `tool:` reason. `signoff/monitor_ramps.toml` holds copies of the locked corners and ramp rows, each with a `reason` that says why the corner's vdd does not apply, and signoff judges them there. `tests/monitor_config.rs` checks that the copies equal the locked rows. Both monitor faults run in that configuration.
