@@ -139,6 +139,7 @@ MONITOR_CROSSINGS := ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,sf_m40,sf_125,f
 MONITOR_BENCHES := slow supply temperature fast
 .PHONY: monitor-crossings monitor-mc500
 monitor-crossings: monitor-views
+	mkdir -p build
 	signoff sim signoff/monitor_crossings.toml $(MONITOR_BENCHES) --schematic --corner $(MONITOR_CROSSINGS) \
 		--out build/monitor_crossings > build/monitor_crossings.log
 	mv build/monitor_crossings.log build/monitor_crossings/sim.log
@@ -156,6 +157,7 @@ monitor-crossings: monitor-views
 
 # The monitor's long Monte Carlo runs the slow bench with 500 samples at each CI corner, outside CI.
 monitor-mc500: monitor-views
+	mkdir -p build
 	signoff sim signoff/monitor_ramps.toml slow --schematic --samples 500 --out build/monitor_mc500 > build/monitor_mc500.log
 	mv build/monitor_mc500.log build/monitor_mc500/sim.log
 	DESIGN=design/monitor.toml scripts/sim_report.sh build/monitor_mc500 doc/monitor_mc500.md "500-sample Monte Carlo of the monitor" \
