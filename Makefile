@@ -24,7 +24,7 @@ FITTED := build/fit/fitted
 $(FITTED): | $(TOOL)
 	$(TOOL) fit --tables build/fit --summary fit/summary.csv --mismatch fit/mismatch.csv --runs build/fit/runs
 	$(TOOL) monitor fit --rhigh fit/rhigh.csv --rhigh-mismatch fit/rhigh_mismatch.csv --switch fit/switch.csv \
-		--runs build/fit/monitor_runs
+		--gate-cap fit/gate_cap.csv --runs build/fit/monitor_runs
 	touch $@
 
 # Calibrate the first-stage delay from the o1 levels of one extracted design, both committed in fit/.

@@ -12,6 +12,7 @@ use jolly_pair::devices;
 use jolly_pair::layout::{self, writers};
 use jolly_pair::monitor::report as monitor_report;
 use jolly_pair::monitor::sizer as monitor_sizer;
+use jolly_pair::monitor::start_up;
 use jolly_pair::comparator::{report, sizer};
 use jolly_pair::spice::runner::Runner;
 use jolly_pair::{spice, symbol, Error};
@@ -129,6 +130,8 @@ enum MonitorCommand {
         rhigh_mismatch: PathBuf,
         #[arg(long, default_value = "fit/switch.csv")]
         switch: PathBuf,
+        #[arg(long, default_value = "fit/gate_cap.csv")]
+        gate_cap: PathBuf,
         #[arg(long, default_value = "build/fit/monitor_runs")]
         runs: PathBuf,
     },
@@ -144,6 +147,8 @@ enum MonitorCommand {
         switch: PathBuf,
         #[arg(long, default_value = "fit/summary.csv")]
         summary: PathBuf,
+        #[arg(long, default_value = "fit/gate_cap.csv")]
+        gate_cap: PathBuf,
         /// the comparator's own predictions, for its offset and supply
         #[arg(long, default_value = "design/prediction.csv")]
         comparator: PathBuf,
@@ -193,12 +198,13 @@ enum MonitorCommand {
 
 fn monitor(command: MonitorCommand) -> Result<(), Error> {
     match command {
-        MonitorCommand::Fit { rhigh, rhigh_mismatch, switch, runs } => {
+        MonitorCommand::Fit { rhigh, rhigh_mismatch, switch, gate_cap, runs } => {
             let started = Instant::now();
             let runner = Runner::new(&runs)?;
             println!("monitor fit on {} workers, runs in {}", runner.workers, runs.display());
             devices::resistor::fit(&runner, &rhigh, &rhigh_mismatch)?;
             devices::switch::fit(&runner, &switch)?;
+            devices::gate_cap::fit(&runner, &gate_cap)?;
             println!("monitor fit took {:.1} s", started.elapsed().as_secs_f64());
             Ok(())
         }
@@ -208,6 +214,7 @@ fn monitor(command: MonitorCommand) -> Result<(), Error> {
             rhigh_mismatch,
             switch,
             summary,
+            gate_cap,
             comparator,
             comparator_design,
             tables,
@@ -219,7 +226,8 @@ fn monitor(command: MonitorCommand) -> Result<(), Error> {
             let rhigh = devices::resistor::RhighFit::load(&rhigh, &rhigh_mismatch)?;
             let switch = devices::switch::SwitchFit::load(&switch)?;
             let summary = devices::read_summary(&summary)?;
-            let comparator = monitor_sizer::read_comparator(&comparator)?;
+            let comparator_prediction = comparator;
+            let comparator = monitor_sizer::read_comparator(&comparator_prediction)?;
             let design = Comparator::load(&comparator_design)?;
             let devices = sizer::Devices::load(&tables, &mismatch, &monitor_sizer::drift_corners(&limits))?;
             let model = monitor_sizer::ComparatorModel { design: &design, devices: &devices };
@@ -231,7 +239,22 @@ fn monitor(command: MonitorCommand) -> Result<(), Error> {
                 comparator: &comparator,
                 model: &model,
             };
-            let sizing = monitor_sizer::size(&inputs)?;
+            let mut sizing = monitor_sizer::size(&inputs)?;
+
+            // bound the fast rise by the ibias node's charging
+            let gate_cap = devices::gate_cap::GateCapFit::load(&gate_cap)?;
+            let rise_delays = start_up::read_rise_delays(&comparator_prediction)?;
+            let sources = start_up::Sources {
+                design: &design,
+                devices: &devices,
+                gate_cap: &gate_cap,
+                summary: &summary,
+                rise_delays: &rise_delays,
+                limits: &limits,
+            };
+            for (prediction, corner) in sizing.predictions.iter_mut().zip(&limits.corners) {
+                prediction.fast_rise_bound_us = Some(start_up::predict(&sources, corner)?);
+            }
             for note in &sizing.notes {
                 println!("monitor size: {note}");
             }

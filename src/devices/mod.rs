@@ -1,5 +1,6 @@
 // Device fitting
 
+pub mod gate_cap;
 pub mod mismatch;
 pub mod resistor;
 pub mod square_law;

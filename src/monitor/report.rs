@@ -19,6 +19,10 @@ const THRESHOLDS: [(&str, &str); 2] = [("falling_threshold", "falling"), ("risin
 const HYSTERESIS: &str = "hysteresis";
 const SUPPLY: &str = "supply";
 const DRIFT: &str = "drift";
+const FAST_RISE: &str = "fast_rise";
+
+// Rows with one predicted figure a corner: name, heading and the words for it
+const SCALARS: [(&str, &str, &str); 2] = [(DRIFT, "Drift", "drift"), (FAST_RISE, "Fast rise", "fast rise")];
 const FAST_ROWS: [&str; 3] = ["fast_fall", "fast_rise", "fast_edges"];
 const NOMINAL: &str = "nominal";
 const THREE_SIGMA: &str = "3sigma";
@@ -879,56 +883,58 @@ fn prediction_text(inputs: &Inputs) -> Result<String, Error> {
         let _ = write!(text, "\n{notes}");
     }
 
-    // drift
-    let _ = writeln!(text, "\n## Drift\n");
-    let (row, source) = inputs.source(DRIFT)?;
-    let drifts: Vec<&Figure> = prediction.figures.iter().filter(|figure| figure.row == DRIFT).collect();
-    let mut notes = String::new();
-    if let Source::Missing { reason } = source {
-        notes.push_str(&missing_sentence("The drift", reason));
-    }
-    let measured = matches!(source, Source::Measured { .. });
-    if drifts.is_empty() {
-        let _ = writeln!(text, "The sizer does not predict the drift.\n");
-    }
-    if !drifts.is_empty() || measured {
-        let _ = writeln!(text, "| Corner | Condition | Predicted | Measured | Unit | Error |");
-        let _ = writeln!(text, "|---|---|---|---|---|---|");
-        for corner in corners_of(row, limits) {
-            let at: Vec<&&Figure> = drifts.iter().filter(|figure| figure.corner == corner.name).collect();
-            let predicted = match at.as_slice() {
-                [] => None,
-                [figure] => Some((in_unit(&prediction.path, figure.value, &figure.unit, &row.unit)?, figure.condition.as_str())),
-                _ => return Err(Error::file(&prediction.path, format!("holds {} {DRIFT} rows at {}, not one", at.len(), corner.name))),
-            };
-            let predicted_cell = predicted.map_or(NOT_PREDICTED.to_string(), |(value, _)| plain(value));
-            let condition = predicted.map_or("", |(_, condition)| condition);
-            let Some((run, values)) = corner_values(source, DRIFT, &corner.name, &mut notes) else {
-                let _ = writeln!(text, "| {} | {condition} | {predicted_cell} | {NOT_MEASURED} | {} |  |", corner.name, row.unit);
-                continue;
-            };
-            for value in values {
-                let measured = in_unit(&run.values_path, value.value, &value.unit, &row.unit)?;
-                let error = predicted.map_or(String::new(), |(predicted, _)| signed(predicted - measured, 2));
-                let shown = if value.condition.is_empty() { condition } else { value.condition.as_str() };
-                let _ = writeln!(
-                    text,
-                    "| {} | {shown} | {predicted_cell} | {} | {} | {error} |",
-                    corner.name,
-                    plain(measured),
-                    row.unit
-                );
-            }
+    // drift and fast rise, one figure a corner
+    for (name, heading, subject) in SCALARS {
+        let _ = writeln!(text, "\n## {heading}\n");
+        let (row, source) = inputs.source(name)?;
+        let drifts: Vec<&Figure> = prediction.figures.iter().filter(|figure| figure.row == name).collect();
+        let mut notes = String::new();
+        if let Source::Missing { reason } = source {
+            notes.push_str(&missing_sentence(&format!("The {subject}"), reason));
         }
-        let _ = writeln!(text);
-    }
-    if !notes.is_empty() {
-        let _ = write!(text, "{notes}");
+        let measured = matches!(source, Source::Measured { .. });
+        if drifts.is_empty() {
+            let _ = writeln!(text, "The sizer does not predict the {subject}.\n");
+        }
+        if !drifts.is_empty() || measured {
+            let _ = writeln!(text, "| Corner | Condition | Predicted | Measured | Unit | Error |");
+            let _ = writeln!(text, "|---|---|---|---|---|---|");
+            for corner in corners_of(row, limits) {
+                let at: Vec<&&Figure> = drifts.iter().filter(|figure| figure.corner == corner.name).collect();
+                let predicted = match at.as_slice() {
+                    [] => None,
+                    [figure] => Some((in_unit(&prediction.path, figure.value, &figure.unit, &row.unit)?, figure.condition.as_str())),
+                    _ => return Err(Error::file(&prediction.path, format!("holds {} {name} rows at {}, not one", at.len(), corner.name))),
+                };
+                let predicted_cell = predicted.map_or(NOT_PREDICTED.to_string(), |(value, _)| plain(value));
+                let condition = predicted.map_or("", |(_, condition)| condition);
+                let Some((run, values)) = corner_values(source, name, &corner.name, &mut notes) else {
+                    let _ = writeln!(text, "| {} | {condition} | {predicted_cell} | {NOT_MEASURED} | {} |  |", corner.name, row.unit);
+                    continue;
+                };
+                for value in values {
+                    let measured = in_unit(&run.values_path, value.value, &value.unit, &row.unit)?;
+                    let error = predicted.map_or(String::new(), |(predicted, _)| signed(predicted - measured, 2));
+                    let shown = if value.condition.is_empty() { condition } else { value.condition.as_str() };
+                    let _ = writeln!(
+                        text,
+                        "| {} | {shown} | {predicted_cell} | {} | {} | {error} |",
+                        corner.name,
+                        plain(measured),
+                        row.unit
+                    );
+                }
+            }
+            let _ = writeln!(text);
+        }
+        if !notes.is_empty() {
+            let _ = write!(text, "{notes}");
+        }
     }
 
     // prediction-only rows
     let compared = |figure: &Figure| {
-        let known = [THRESHOLDS[0].0, THRESHOLDS[1].0, HYSTERESIS, SUPPLY, DRIFT].contains(&figure.row.as_str());
+        let known = [THRESHOLDS[0].0, THRESHOLDS[1].0, HYSTERESIS, SUPPLY, DRIFT, FAST_RISE].contains(&figure.row.as_str());
         known && limits.corners.iter().any(|corner| corner.name == figure.corner)
     };
     let only: Vec<&Figure> = prediction.figures.iter().filter(|figure| !compared(figure)).collect();
