@@ -50,6 +50,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `design/prediction.csv` | the sizer's predicted figures of that design at every corner |
 | `design/monitor.toml`, `design/monitor_prediction.csv` | the monitor's design value and predictions, written by `make monitor-size` |
 | `cells/monitor.sch`, `cells/monitor.spice` | the monitor's xschem schematic, written by the tool, and its netlist, written by xschem (`make monitor-views`) |
+| `cells/monitor.sym` | the monitor's xschem symbol, written by `make monitor-views` from its ports; xschem descends into `cells/monitor.sch` beside it |
 | `cells/comparator.spice` | the netlist, written by `make views` |
 | `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; its `spice_sym_def` makes xschem write `.include comparator.spice` in place of an empty subcircuit, so the monitor's netlist pulls in the comparator's own netlist |
 | `cells/comparator.v` | the behavioural Verilog model with the worst measured delay, written by `make report` |
@@ -65,7 +66,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `sim/delay_calibration/` | `run.py` measures the o1 levels and both delays of an extracted netlist at the CI corners, for `make delay-levels` and the delay calibration |
 | `sim/instance_mismatch/` | `run.sh` measures the kit's per-instance length and width mismatch on device pairs and on both netlists of the comparator (not part of CI) |
 | `sim/cmrr_study/` | `run.sh` prints which of the kit's mismatch figures moves the offset with the common mode, by parameter, by device group and at each CI corner (schematic level, with an extracted netlist as an option, not part of CI) |
-| `doc/` | the hand sizing note, the design review table, the fault runs, the Monte Carlo, crossing and ibias-range reports, the mismatch model against both netlists (`doc/mismatch_model.md`) and the datasheet (`doc/datasheet.md`, written by `make report`) |
+| `doc/` | the hand sizing note, the design review table, the fault runs, the Monte Carlo, crossing and ibias-range reports, the mismatch model against both netlists (`doc/mismatch_model.md`) the datasheet (`doc/datasheet.md`, written by `make report`), and the monitor's prediction table, datasheet, crossing study and 500-sample report (`doc/monitor_*.md`) |
 | `tests/verilog/` | the Icarus testbench of the Verilog model, run by `scripts/verilog_test.sh` |
 
 ## Make targets
@@ -84,6 +85,9 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `monitor-size` | sizes the monitor from `signoff/monitor.limits.toml`, the committed fits and `design/prediction.csv`, and writes `design/monitor.toml` and `design/monitor_prediction.csv` |
 | `monitor-views` | writes `cells/monitor.sch` from the design value, then `make monitor-netlist` |
 | `monitor-netlist` | netlists `cells/monitor.sch` with xschem and the kit's `xschemrc` into `cells/monitor.spice` (`scripts/monitor_netlist.sh`) |
+| `monitor-report` | after `make signoff-monitor`, writes `doc/monitor_prediction.md` with each monitor prediction beside the measured figure, and the monitor's datasheet `doc/monitor_datasheet.md`, from both monitor runs |
+| `monitor-crossings` | every monitor bench at the eight crossings of `signoff/monitor_crossings.toml` (ss with bcs and ff with wcs, sf and fs, each at -40 C and 125 C) through `signoff sim`, and `doc/monitor_crossings.md` (not part of CI) |
+| `monitor-mc500` | the slow bench with 500 samples at each CI corner through `signoff sim`, and `doc/monitor_mc500.md` (not part of CI) |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, puts each planted fault's predicted figure beside the fault run's, and fails on a gain prediction more than 3 dB off or a worst delay more than 5% off that `signoff/pending` does not list |
 | `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay that the script finds in the run's `values.csv`, a second reading of the figure that the model took from `report.json` |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
@@ -153,7 +157,7 @@ The monitor drives ok high while vdd is above its threshold. An `rhigh` divider 
 
 ### Sizing the monitor
 
-`make monitor-size` picks the smallest whole counts whose thresholds land on the centres of the two threshold rows at vref (51, 34 and 2 units give 2.90 V and 3.00 V exactly at 1.2 V). The divider's current is budgeted from the supply stretch row with 10% margin, less the comparator's predicted supply scaled to the monitor's ibias, at 3.6 V, 125 C and the bcs resistor corner, where the divider draws most. That sets the unit's resistance. The unit's width is the narrowest of 0.5, 0.75, 1, 1.5, 2, 3, 4 and 6 um whose threshold spread (the comparator's predicted offset sigma times the tap ratio, with the divider's mismatch from the fitted `rhigh` coefficient, three sigma) fits within 90% of the falling-threshold stretch band, less the shift of the comparator's mean offset. The switch is the narrowest device at L = 0.45 um that moves the rising threshold by at most 1 mV at every MOS corner, resistor corner and temperature, with its gate at 3.0 V. The second inverter drives the 1 pF load through vdd/2 within 1% of the fast-ramp rows, and the first inverter, which drives two gates only, is drawn at the least width.
+`make monitor-size` picks the smallest whole counts whose thresholds land on the centres of the two threshold rows at vref (51, 34 and 2 units give 2.90 V and 3.00 V exactly at 1.2 V). The divider's current is budgeted from the supply stretch row with 10% margin, less the comparator's predicted supply scaled to the monitor's ibias, at 3.6 V, 125 C and the bcs resistor corner, where the divider draws most. That sets the unit's resistance. The unit's width is the narrowest of 0.5, 0.75, 1, 1.5, 2, 3, 4 and 6 um whose threshold spread (the comparator's predicted offset sigma times the tap ratio, with the divider's mismatch from the fitted `rhigh` coefficient, three sigma) fits within 90% of the falling-threshold stretch band, less the shift of the comparator's mean offset. The switch is the narrowest device at L = 0.45 um that moves the rising threshold by at most 1 mV at every MOS corner, resistor corner and temperature, with its gate at 3.0 V. The drift is predicted as the tap ratio times the spread of the comparator's predicted mean offset over -40, 27 and 125 C, because the divider's matched units keep its ratio at every temperature. The fast rise is bounded by the time that the bench's mirror takes to charge the gates on the ibias node (their area from the comparator's design value, their capacitance per area fitted into `fit/gate_cap.csv`) to the comparator's settled bias. The comparator decides well before its bias settles, so that bound is six to eight times the measured rise and sizes nothing. The second inverter drives the 1 pF load through vdd/2 within 1% of the fast-ramp rows, and the first inverter, which drives two gates only, is drawn at the least width.
 
 The tool writes the schematic `cells/monitor.sch` from the design value with the kit's `rhigh`, `sg13_hv_nmos` and `sg13_hv_pmos` symbols and the comparator's own symbol, and xschem netlists it into `cells/monitor.spice`. The monitor's benches simulate the comparator's schematic netlist `cells/comparator.spice`, which is the netlist that the comparator's LVS compares with its layout and which `.include comparator.spice` in the monitor's netlist pulls in. They do not simulate the comparator's extraction, which is not committed.
 
