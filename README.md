@@ -66,7 +66,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `sim/delay_calibration/` | `run.py` measures the o1 levels and both delays of an extracted netlist at the CI corners, for `make delay-levels` and the delay calibration |
 | `sim/instance_mismatch/` | `run.sh` measures the kit's per-instance length and width mismatch on device pairs and on both netlists of the comparator (not part of CI) |
 | `sim/cmrr_study/` | `run.sh` prints which of the kit's mismatch figures moves the offset with the common mode, by parameter, by device group and at each CI corner (schematic level, with an extracted netlist as an option, not part of CI) |
-| `doc/` | the hand sizing note, the design review table, the fault runs, the Monte Carlo, crossing and ibias-range reports, the mismatch model against both netlists (`doc/mismatch_model.md`) the datasheet (`doc/datasheet.md`, written by `make report`), and the monitor's prediction table, datasheet, crossing study and 500-sample report (`doc/monitor_*.md`) |
+| `doc/` | the hand sizing note, the design review table, the fault runs, the Monte Carlo, crossing and ibias-range reports, the mismatch model against both netlists (`doc/mismatch_model.md`), the datasheet (`doc/datasheet.md`, written by `make report`), and the monitor's prediction table, datasheet, crossing study and 500-sample report (`doc/monitor_*.md`) |
 | `tests/verilog/` | the Icarus testbench of the Verilog model, run by `scripts/verilog_test.sh` |
 
 ## Make targets
