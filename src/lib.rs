@@ -1,6 +1,7 @@
 // jolly-pair library
 
 pub mod comparator;
+pub mod csv_rows;
 pub mod devices;
 pub mod layout;
 pub mod limits;

@@ -9,6 +9,7 @@ use crate::Error;
 use serde_json::Value;
 
 use crate::comparator::datasheet::{self, RunRecord};
+use crate::csv_rows::{self, parse_value, Rows};
 
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
 const VALUES_HEADER: &str = "row,where,value,unit,netlist";
@@ -141,79 +142,13 @@ struct FaultRow {
     verdict: String,
 }
 
-// Split one CSV line, honouring double quotes
-fn split_csv(line: &str) -> Result<Vec<String>, String> {
-    let mut fields = Vec::new();
-    let mut field = String::new();
-    let mut quoted = false;
-    let mut characters = line.chars().peekable();
-    while let Some(character) = characters.next() {
-        match character {
-            '"' if quoted && characters.peek() == Some(&'"') => {
-                field.push('"');
-                characters.next();
-            }
-            '"' => quoted = !quoted,
-            ',' if !quoted => fields.push(std::mem::take(&mut field)),
-            _ => field.push(character),
-        }
-    }
-    if quoted {
-        return Err("a quote is not closed".to_string());
-    }
-    fields.push(field);
-    Ok(fields)
-}
-
-fn parse_value(text: &str) -> Result<f64, String> {
-    match text.trim().parse::<f64>() {
-        Ok(value) if value.is_finite() => Ok(value),
-        _ => Err(format!("value '{text}' is not a finite number")),
-    }
-}
-
-// numbered data rows and the first comment
-type Rows = (Vec<(usize, Vec<String>)>, Option<String>);
-
-// Read rows under a fixed header, skipping comments
+// Read rows under a fixed header; a file with a header but no rows fails here.
 fn read_rows(path: &Path, header: &str) -> Result<Rows, Error> {
-    let text = fs::read_to_string(path).map_err(|error| Error::file(path, error))?;
-    let mut rows = Vec::new();
-    let mut note = None;
-    let mut header_seen = false;
-    for (index, line) in text.lines().enumerate() {
-        let number = index + 1;
-        let line = line.trim_end_matches('\r');
-        if line.trim().is_empty() {
-            continue;
-        }
-        if let Some(comment) = line.strip_prefix('#') {
-            if note.is_none() && !header_seen {
-                note = Some(comment.trim().to_string());
-            }
-            continue;
-        }
-        if !header_seen {
-            if line.trim() != header {
-                return Err(Error::file(path, format!("line {number}: expected the header '{header}'")));
-            }
-            header_seen = true;
-            continue;
-        }
-        let fields = split_csv(line).map_err(|cause| Error::file(path, format!("line {number}: {cause}")))?;
-        let expected = header.split(',').count();
-        if fields.len() != expected {
-            return Err(Error::file(path, format!("line {number} has {} fields, expected {expected}", fields.len())));
-        }
-        rows.push((number, fields));
-    }
-    if !header_seen {
-        return Err(Error::file(path, "is empty"));
-    }
-    if rows.is_empty() {
+    let rows = csv_rows::read_rows(path, header)?;
+    if rows.0.is_empty() {
         return Err(Error::file(path, "holds a header but no rows"));
     }
-    Ok((rows, note))
+    Ok(rows)
 }
 
 fn read_prediction(path: &Path) -> Result<Table, Error> {

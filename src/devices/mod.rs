@@ -116,3 +116,23 @@ fn run_with_progress(runner: &Runner, decks: &[Deck]) -> Result<Vec<Result<Outco
         outcome
     }))
 }
+
+// Interpolate between two rows, returning either row as it stands at its own abscissa.
+pub(crate) fn between(x: f64, (x0, y0): (f64, f64), (x1, y1): (f64, f64)) -> f64 {
+    if x == x0 {
+        return y0;
+    }
+    if x == x1 {
+        return y1;
+    }
+    y0 + (x - x0) / (x1 - x0) * (y1 - y0)
+}
+
+// neighbours of a value on a sorted axis
+pub(crate) fn bracket(axis: &[f64], value: f64) -> Option<(usize, usize)> {
+    if !(value >= axis[0] && value <= axis[axis.len() - 1]) {
+        return None;
+    }
+    let upper = axis.iter().position(|&node| node >= value)?;
+    Some((upper.saturating_sub(1), upper))
+}

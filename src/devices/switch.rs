@@ -7,6 +7,7 @@ use std::time::Instant;
 
 use crate::devices::resistor::{finite, read_generated, temperature_name, NOTICE};
 use crate::devices::sweep::{CORNERS, TEMPERATURES_C};
+use crate::devices::{between, bracket};
 use crate::spice::runner::{Deck, Outcome, Runner};
 use crate::Error;
 
@@ -121,26 +122,6 @@ fn write(path: &Path, rows: &[SwitchRow], width_change: f64) -> Result<(), Error
         fs::create_dir_all(parent).map_err(|error| Error::file(parent, error))?;
     }
     fs::write(path, text).map_err(|error| Error::file(path, error))
-}
-
-// Interpolate between two rows, returning either row as it stands at its own abscissa.
-fn between(x: f64, (x0, y0): (f64, f64), (x1, y1): (f64, f64)) -> f64 {
-    if x == x0 {
-        return y0;
-    }
-    if x == x1 {
-        return y1;
-    }
-    y0 + (x - x0) / (x1 - x0) * (y1 - y0)
-}
-
-// neighbours of a value on a sorted axis
-fn bracket(axis: &[f64], value: f64) -> Option<(usize, usize)> {
-    if !(value >= axis[0] && value <= axis[axis.len() - 1]) {
-        return None;
-    }
-    let upper = axis.iter().position(|&node| node >= value)?;
-    Some((upper.saturating_sub(1), upper))
 }
 
 impl SwitchFit {

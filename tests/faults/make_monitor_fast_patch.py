@@ -2,14 +2,12 @@
 # Slow ok pull-down fault patch of the monitor schematic
 
 import argparse
-import difflib
 import re
 import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-PATCHED = "cells/monitor.sch"
-FOLDER = "tests/faults"
+from make_monitor_patch import FOLDER, PATCHED, write_patch
 NAME = "ok_pulldown_long"
 PULLDOWN = "Msecond_nmos"
 
@@ -91,14 +89,7 @@ def main():
         "while the slow ramp still reads both thresholds.\n"
         "The fast_fall row must catch it.\n\n"
     )
-    diff = difflib.unified_diff(
-        text.splitlines(keepends=True),
-        changed.splitlines(keepends=True),
-        fromfile=f"a/{PATCHED}",
-        tofile=f"b/{PATCHED}",
-        n=2,
-    )
-    Path(arguments.out).write_text(header + "".join(diff))
+    write_patch(arguments.out, header, text, changed)
     print(f"make_monitor_fast_patch: wrote {arguments.out} ({PULLDOWN} from l={drawn} to l={slipped})")
     return 0
 

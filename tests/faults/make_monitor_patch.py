@@ -67,6 +67,18 @@ def patch_text(text):
     return "\n".join(changed), net
 
 
+def write_patch(out, header, text, changed):
+    """Write the header and the unified diff of the schematic to the patch file."""
+    diff = difflib.unified_diff(
+        text.splitlines(keepends=True),
+        changed.splitlines(keepends=True),
+        fromfile=f"a/{PATCHED}",
+        tofile=f"b/{PATCHED}",
+        n=2,
+    )
+    Path(out).write_text(header + "".join(diff))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the monitor's hysteresis switch fault patch")
     parser.add_argument("--schematic", default=PATCHED, help="the schematic to patch (default: %(default)s)")
@@ -93,14 +105,7 @@ def main():
         "R_low then stays in the divider while ok is low, and the rising threshold falls onto the falling one.\n"
         "The hysteresis row must catch it.\n\n"
     )
-    diff = difflib.unified_diff(
-        text.splitlines(keepends=True),
-        changed.splitlines(keepends=True),
-        fromfile=f"a/{PATCHED}",
-        tofile=f"b/{PATCHED}",
-        n=2,
-    )
-    Path(arguments.out).write_text(header + "".join(diff))
+    write_patch(arguments.out, header, text, changed)
     print(f"make_monitor_patch: wrote {arguments.out}")
     return 0
 
