@@ -20,7 +20,7 @@ The pins are listed in the order of the netlist and of the xschem symbol `cells/
 
 ## Sign-off runs
 
-The figures come from two runs of signoff on the same netlist. Signoff refuses the ramp benches under `signoff/monitor.toml`, because the locked ramps drive vdd themselves and the locked rows give no reason for that. The second configuration, `signoff/monitor_ramps.toml`, copies the locked corners and ramp rows with that reason, and its run gives the ramp figures. Each row below names the run that measured it. The datasheet was written on commit 1e054d9 with uncommitted changes in the tree.
+The figures come from two runs of signoff on the same netlist. Signoff refuses the ramp benches under `signoff/monitor.toml`, because the locked ramps drive vdd themselves and the locked rows give no reason for that. The second configuration, `signoff/monitor_ramps.toml`, copies the locked corners and ramp rows with that reason, and its run gives the ramp figures. Each row below names the run that measured it. The datasheet was written on commit 1e3f4fa with uncommitted changes in the tree.
 
 | Run | Folder | signoff | Verdict | Checks left out | Rows measured |
 |---|---|---|---|---|---|
