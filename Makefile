@@ -133,7 +133,6 @@ ibias-ends: views
 		"Open-loop DC gain" "CMRR over vcm 0.9 V to 1.5 V, every mismatch sample" "Input offset, mean and 3 sigma" \
 		"CMRR, stretch" "Input offset at 3 sigma, stretch"
 
-# The own layout checks all run, so one failure does not hide the others.
 # The monitor's crossing study runs its benches at the resistor and MOS crossings, outside CI.
 MONITOR_CROSSINGS := ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,sf_m40,sf_125,fs_m40,fs_125
 MONITOR_BENCHES := slow supply temperature fast
@@ -167,6 +166,7 @@ monitor-mc500: monitor-views
 		"Rising threshold, 3.00 V within 2%, mean and 3 sigma, on the slow ramp" \
 		"Rising minus falling threshold, every mismatch sample, on the slow ramp"
 
+# The own layout checks all run, so one failure does not hide the others.
 .PHONY: check-layout
 check-layout: views
 	status=0; for check in guard_ring latchup wide_metal; do \
