@@ -7,6 +7,7 @@ pub mod layout;
 pub mod limits;
 pub mod monitor;
 pub mod pool;
+pub mod report_text;
 pub mod spice;
 pub mod symbol;
 

@@ -6,6 +6,7 @@ use std::path::Path;
 
 use crate::comparator::PORTS;
 use crate::limits::{Row, Specification};
+use crate::report_text::{plain, significant};
 use crate::Error;
 use serde_json::Value;
 
@@ -146,23 +147,6 @@ fn status_of(verdict: &Verdict) -> String {
         other => other,
     };
     if verdict.stretch { format!("{word} (stretch)") } else { word.to_string() }
-}
-
-fn significant(value: f64, digits: i32) -> String {
-    if value == 0.0 {
-        return "0".to_string();
-    }
-    let decimals = (digits - 1 - value.abs().log10().floor() as i32).max(0) as usize;
-    format!("{value:.decimals$}")
-}
-
-fn plain(value: f64) -> String {
-    let text = significant(value, 6);
-    if text.contains('.') {
-        text.trim_end_matches('0').trim_end_matches('.').to_string()
-    } else {
-        text
-    }
 }
 
 // Give a setting in its customary unit

@@ -3,13 +3,13 @@
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use crate::Error;
 use serde_json::Value;
 
 use crate::comparator::datasheet::{self, RunRecord};
 use crate::csv_rows::{self, parse_value, Rows};
+use crate::report_text::{commit_note, escaped};
 
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
 const VALUES_HEADER: &str = "row,where,value,unit,netlist";
@@ -594,23 +594,6 @@ fn read_faults(paths: &Paths, design: &str, prediction: &Table) -> Result<(PathB
     Ok((config_path, rows))
 }
 
-// Name the commit and whether the tree has changes
-fn commit_note() -> String {
-    let git = |arguments: &[&str]| {
-        Command::new("git")
-            .args(arguments)
-            .output()
-            .ok()
-            .filter(|output| output.status.success())
-            .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
-    };
-    match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain"])) {
-        (Some(commit), Some(changes)) if changes.is_empty() => format!("commit {commit} with a clean tree"),
-        (Some(commit), Some(_)) => format!("commit {commit} with uncommitted changes in the tree"),
-        _ => "a tree that git could not name".to_string(),
-    }
-}
-
 fn number(value: f64) -> String {
     format!("{value:.2}")
 }
@@ -619,11 +602,6 @@ fn cell(worst: &Option<Worst>, missing: &str) -> String {
     worst.as_ref().map(|worst| number(worst.value)).unwrap_or_else(|| missing.to_string())
 }
 
-
-// Keep a table cell whole
-fn escaped(text: &str) -> String {
-    text.replace('|', "\\|")
-}
 
 struct Findings<'a> {
     comparisons: &'a [Comparison],

@@ -5,7 +5,8 @@ use std::fs;
 use std::path::Path;
 use std::time::Instant;
 
-use crate::devices::resistor::{finite, read_generated, temperature_name, NOTICE};
+use crate::devices::resistor::{temperature_name, NOTICE};
+use crate::devices::vgs_grid::{self, GridRow};
 use crate::devices::sweep::{CORNERS, TEMPERATURES_C};
 use crate::devices::{between, bracket};
 use crate::spice::runner::{Deck, Outcome, Runner};
@@ -245,51 +246,16 @@ fn write(path: &Path, rows: &[GateCapRow], geometry_change: f64, charge: (f64, f
 
 impl GateCapFit {
     pub fn load(path: &Path) -> Result<GateCapFit, Error> {
-        let mut rows: Vec<GateCapRow> = Vec::new();
-        for (line, fields) in read_generated(path, HEADER)? {
-            let refuse = |cause: String| Error::file(path, format!("line {line}: {cause}"));
-            let corner = fields[0].as_str();
-            if !CORNERS.contains(&corner) {
-                return Err(refuse(format!("{corner:?} is not a cornerMOShv corner")));
-            }
-            let row = GateCapRow {
-                corner: corner.to_string(),
-                temp_c: finite(path, line, "temp_c", &fields[1])?,
-                vgs_v: finite(path, line, "vgs_v", &fields[2])?,
-                cgg_ff_um2: finite(path, line, "cgg_ff_um2", &fields[3])?,
-            };
-            if !TEMPERATURES_C.iter().any(|&temp| f64::from(temp) == row.temp_c) {
-                return Err(refuse(format!("{} C is not a fitted temperature", row.temp_c)));
-            }
-            if !(row.cgg_ff_um2 > 0.0) {
-                return Err(refuse(format!(
-                    "the capacitance {} fF/um2 is not positive",
-                    row.cgg_ff_um2
-                )));
-            }
-            if rows
-                .iter()
-                .any(|other| other.corner == row.corner && other.temp_c == row.temp_c && other.vgs_v == row.vgs_v)
-            {
-                return Err(refuse(format!(
-                    "{corner} at {} C and {} V is listed twice",
-                    row.temp_c, row.vgs_v
-                )));
-            }
-            rows.push(row);
-        }
+        let describe = |value: f64| format!("the capacitance {value} fF/um2");
+        let rows: Vec<GateCapRow> = vgs_grid::read(path, HEADER, "cgg_ff_um2", &describe)?
+            .into_iter()
+            .map(|row| GateCapRow { corner: row.corner, temp_c: row.temp_c, vgs_v: row.vgs_v, cgg_ff_um2: row.value })
+            .collect();
 
-        // every corner and temperature on one VGS axis from 0 V
+        // The charge is integrated from 0 V, so the axis must start there.
         let fit = GateCapFit { rows };
-        for corner in CORNERS {
-            for temp in TEMPERATURES_C {
-                if fit.vgs_axis(corner, f64::from(temp)).is_empty() {
-                    return Err(Error::file(path, format!("holds no row for {corner} at {temp} C")));
-                }
-            }
-        }
-        let axis = fit.vgs_axis(CORNERS[0], f64::from(TEMPERATURES_C[0]));
-        if axis.len() < 2 || axis[0] != 0.0 {
+        let axis = vgs_grid::vgs_axis(&fit.grid(), CORNERS[0], f64::from(TEMPERATURES_C[0]));
+        if axis[0] != 0.0 {
             return Err(Error::file(
                 path,
                 format!(
@@ -301,44 +267,21 @@ impl GateCapFit {
                 ),
             ));
         }
-        for corner in CORNERS {
-            for temp in TEMPERATURES_C {
-                if fit.vgs_axis(corner, f64::from(temp)) != axis {
-                    return Err(Error::file(
-                        path,
-                        format!(
-                            "the VGS values for {corner} at {temp} C are not those for {} at {} C",
-                            CORNERS[0], TEMPERATURES_C[0]
-                        ),
-                    ));
-                }
-            }
-        }
         Ok(fit)
     }
 
-    fn vgs_axis(&self, corner: &str, temp_c: f64) -> Vec<f64> {
-        let mut axis: Vec<f64> = self
-            .rows
+    fn grid(&self) -> Vec<GridRow> {
+        self.rows
             .iter()
-            .filter(|row| row.corner == corner && row.temp_c == temp_c)
-            .map(|row| row.vgs_v)
-            .collect();
-        axis.sort_by(f64::total_cmp);
-        axis
+            .map(|row| GridRow { corner: row.corner.clone(), temp_c: row.temp_c, vgs_v: row.vgs_v, value: row.cgg_ff_um2 })
+            .collect()
     }
 
     fn curve(&self, corner: &str, temp_c: f64) -> Vec<(f64, f64)> {
-        self.vgs_axis(corner, temp_c)
+        let grid = self.grid();
+        vgs_grid::vgs_axis(&grid, corner, temp_c)
             .into_iter()
-            .map(|vgs| {
-                let row = self
-                    .rows
-                    .iter()
-                    .find(|row| row.corner == corner && row.temp_c == temp_c && row.vgs_v == vgs)
-                    .expect("the axis came from the rows");
-                (vgs, row.cgg_ff_um2)
-            })
+            .map(|vgs| (vgs, vgs_grid::value(&grid, corner, temp_c, vgs)))
             .collect()
     }
 

@@ -7,6 +7,7 @@ pub mod square_law;
 pub mod sweep;
 pub mod switch;
 pub mod table;
+pub mod vgs_grid;
 
 use std::fs;
 use std::path::{Path, PathBuf};

@@ -5,7 +5,8 @@ use std::fs;
 use std::path::Path;
 use std::time::Instant;
 
-use crate::devices::resistor::{finite, read_generated, temperature_name, NOTICE};
+use crate::devices::resistor::{temperature_name, NOTICE};
+use crate::devices::vgs_grid::{self, GridRow};
 use crate::devices::sweep::{CORNERS, TEMPERATURES_C};
 use crate::devices::{between, bracket};
 use crate::spice::runner::{Deck, Outcome, Runner};
@@ -126,89 +127,25 @@ fn write(path: &Path, rows: &[SwitchRow], width_change: f64) -> Result<(), Error
 
 impl SwitchFit {
     pub fn load(path: &Path) -> Result<SwitchFit, Error> {
-        let mut rows: Vec<SwitchRow> = Vec::new();
-        for (line, fields) in read_generated(path, HEADER)? {
-            let refuse = |cause: String| Error::file(path, format!("line {line}: {cause}"));
-            let corner = fields[0].as_str();
-            if !CORNERS.contains(&corner) {
-                return Err(refuse(format!("{corner:?} is not a cornerMOShv corner")));
-            }
-            let row = SwitchRow {
-                corner: corner.to_string(),
-                temp_c: finite(path, line, "temp_c", &fields[1])?,
-                vgs_v: finite(path, line, "vgs_v", &fields[2])?,
-                ron_ohm_um: finite(path, line, "ron_ohm_um", &fields[3])?,
-            };
-            if !TEMPERATURES_C.iter().any(|&temp| f64::from(temp) == row.temp_c) {
-                return Err(refuse(format!("{} C is not a fitted temperature", row.temp_c)));
-            }
-            if !(row.ron_ohm_um > 0.0) {
-                return Err(refuse(format!("Ron W {} ohm um is not positive", row.ron_ohm_um)));
-            }
-            if rows
-                .iter()
-                .any(|other| other.corner == row.corner && other.temp_c == row.temp_c && other.vgs_v == row.vgs_v)
-            {
-                return Err(refuse(format!("{corner} at {} C and {} V is listed twice", row.temp_c, row.vgs_v)));
-            }
-            rows.push(row);
-        }
-
-        // every corner and temperature on one VGS axis
-        let fit = SwitchFit { rows };
-        for corner in CORNERS {
-            for temp in TEMPERATURES_C {
-                if fit.vgs_axis(corner, f64::from(temp)).is_empty() {
-                    return Err(Error::file(path, format!("holds no row for {corner} at {temp} C")));
-                }
-            }
-        }
-        let axis = fit.vgs_axis(CORNERS[0], f64::from(TEMPERATURES_C[0]));
-        if axis.len() < 2 {
-            return Err(Error::file(
-                path,
-                format!(
-                    "holds {} VGS values for {} at {} C where two or more are needed",
-                    axis.len(),
-                    CORNERS[0],
-                    TEMPERATURES_C[0]
-                ),
-            ));
-        }
-        for corner in CORNERS {
-            for temp in TEMPERATURES_C {
-                if fit.vgs_axis(corner, f64::from(temp)) != axis {
-                    return Err(Error::file(
-                        path,
-                        format!(
-                            "the VGS values for {corner} at {temp} C are not those for {} at {} C",
-                            CORNERS[0], TEMPERATURES_C[0]
-                        ),
-                    ));
-                }
-            }
-        }
-        Ok(fit)
+        let describe = |value: f64| format!("Ron W {value} ohm um");
+        let rows = vgs_grid::read(path, HEADER, "ron_ohm_um", &describe)?
+            .into_iter()
+            .map(|row| SwitchRow { corner: row.corner, temp_c: row.temp_c, vgs_v: row.vgs_v, ron_ohm_um: row.value })
+            .collect();
+        Ok(SwitchFit { rows })
     }
 
-    fn vgs_axis(&self, corner: &str, temp_c: f64) -> Vec<f64> {
-        let mut axis: Vec<f64> =
-            self.rows.iter().filter(|row| row.corner == corner && row.temp_c == temp_c).map(|row| row.vgs_v).collect();
-        axis.sort_by(f64::total_cmp);
-        axis
-    }
-
-    fn ron_w(&self, corner: &str, temp_c: f64, vgs_v: f64) -> f64 {
+    fn grid(&self) -> Vec<GridRow> {
         self.rows
             .iter()
-            .find(|row| row.corner == corner && row.temp_c == temp_c && row.vgs_v == vgs_v)
-            .map(|row| row.ron_ohm_um)
-            .expect("the loader checked the grid")
+            .map(|row| GridRow { corner: row.corner.clone(), temp_c: row.temp_c, vgs_v: row.vgs_v, value: row.ron_ohm_um })
+            .collect()
     }
 
     // Interpolate the conductance in VGS, because it is nearly straight in VGS in deep triode.
     fn at_temperature(&self, corner: &str, temp_c: f64, vgs_v: f64) -> Result<f64, Error> {
-        let axis = self.vgs_axis(corner, temp_c);
+        let grid = self.grid();
+        let axis = vgs_grid::vgs_axis(&grid, corner, temp_c);
         if axis.is_empty() {
             return Err(Error(format!("the switch fit holds no row for {corner} at {temp_c} C")));
         }
@@ -219,7 +156,7 @@ impl SwitchFit {
                 axis[axis.len() - 1]
             ))
         })?;
-        let ends = [axis[low], axis[high]].map(|vgs| (vgs, self.ron_w(corner, temp_c, vgs)));
+        let ends = [axis[low], axis[high]].map(|vgs| (vgs, vgs_grid::value(&grid, corner, temp_c, vgs)));
         if vgs_v == ends[0].0 || vgs_v == ends[1].0 {
             return Ok(if vgs_v == ends[0].0 { ends[0].1 } else { ends[1].1 });
         }

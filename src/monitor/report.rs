@@ -3,13 +3,13 @@
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use serde_json::Value;
 
 use crate::limits::{self, CornerSpec, Row, Specification};
 use crate::symbol::monitor_pins;
 use crate::csv_rows::{parse_value, read_rows};
+use crate::report_text::{commit_note, escaped, plain, significant};
 use crate::Error;
 
 const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
@@ -475,23 +475,6 @@ fn convert(value: f64, from: &str, to: &str) -> Result<f64, String> {
     }
 }
 
-fn significant(value: f64, digits: i32) -> String {
-    if value == 0.0 {
-        return "0".to_string();
-    }
-    let decimals = (digits - 1 - value.abs().log10().floor() as i32).max(0) as usize;
-    format!("{value:.decimals$}")
-}
-
-fn plain(value: f64) -> String {
-    let text = significant(value, 6);
-    if text.contains('.') {
-        text.trim_end_matches('0').trim_end_matches('.').to_string()
-    } else {
-        text
-    }
-}
-
 fn fixed(value: f64, decimals: usize) -> String {
     format!("{value:.decimals$}")
 }
@@ -541,23 +524,6 @@ fn read_figure(text: &str) -> Option<(f64, String, String)> {
     Some((value, unit.trim().to_string(), place.to_string()))
 }
 
-// Name the commit and whether the tree has changes
-fn commit_note() -> String {
-    let git = |arguments: &[&str]| {
-        Command::new("git")
-            .args(arguments)
-            .output()
-            .ok()
-            .filter(|output| output.status.success())
-            .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
-    };
-    match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain"])) {
-        (Some(commit), Some(changes)) if changes.is_empty() => format!("commit {commit} with a clean tree"),
-        (Some(commit), Some(_)) => format!("commit {commit} with uncommitted changes in the tree"),
-        _ => "a tree that git could not name".to_string(),
-    }
-}
-
 fn verdict_meaning(verdict: &str) -> &'static str {
     match verdict {
         "PASS" => "every check passed",
@@ -566,11 +532,6 @@ fn verdict_meaning(verdict: &str) -> &'static str {
         "FAIL" => "an item failed that is not listed as pending",
         _ => "its meaning is signoff's own",
     }
-}
-
-// Keep a table cell whole
-fn escaped(text: &str) -> String {
-    text.replace('|', "\\|")
 }
 
 fn predicted<'a>(prediction: &'a Prediction, row: &str, corner: &str, condition: &str) -> Option<&'a Figure> {
