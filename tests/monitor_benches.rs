@@ -84,7 +84,7 @@ fn check_thresholds(outcome: &Outcome, rising_hand: f64, falling_hand: f64) {
 fn slow_bench_reads_known_thresholds() {
     for (top, mid, low, vref) in [(51, 34, 2, 1.2), (40, 25, 3, 1.2), (30, 20, 1, 1.25)] {
         let (rising_hand, falling_hand) = hand(top, mid, low, vref);
-        println!("counts {top}, {mid}, {low} at vref {vref} V: rising {rising_hand:.6} V, falling {falling_hand:.6} V by hand");
+        println!("counts {top}, {mid}, {low} at vref {vref} V: rising {rising_hand:.6} V, falling {falling_hand:.6} V from the divider formula");
         assert!(2.7 < falling_hand && rising_hand < 3.6, "both thresholds lie on the ramp");
 
         let name = format!("slow_{top}_{mid}_{low}");
@@ -121,7 +121,7 @@ fn slow_bench_reads_no_falling_threshold_under_the_ramp() {
         let outcome = run_bench("slow", &name, &ideal(top, mid, low), 3.3, vref, &["rising_v", "edges"]).unwrap();
         let rising = outcome.value("rising_v").unwrap();
         let edges = outcome.value("edges").unwrap();
-        println!("vref {vref} V: falling {falling_hand:.4} V by hand, reads {:?}, rising {rising:.6} V, {edges} edges", outcome.values.get("falling_v"));
+        println!("vref {vref} V: falling {falling_hand:.4} V from the divider formula, reads {:?}, rising {rising:.6} V, {edges} edges", outcome.values.get("falling_v"));
         assert!(near(rising, rising_hand, 1e-3));
         if falling_hand > 2.7 {
             check_thresholds(&outcome, rising_hand, falling_hand);

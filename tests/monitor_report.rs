@@ -35,7 +35,7 @@ struct Outcome {
     datasheet: Option<String>,
 }
 
-/// A case from the fixture runs, or with the hand-written ramp run in place of the fixture's.
+/// A case from the fixture runs, or with the typed-out ramp run case in place of the fixture's.
 fn staged(name: &str, hand_ramps: bool) -> Case {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("monitor_report").join(name);
     let _ = fs::remove_dir_all(&folder);

@@ -447,7 +447,7 @@ fn sample_design_netlists_and_simulates() {
     let ok = outcome.value("ok_v").unwrap();
     let divider = &design.divider;
     let hand = VDD * f64::from(divider.mid + divider.low) / f64::from(divider.total());
-    println!("sample: tap {tap:.5} V against {hand:.5} V by hand ({:+.3} %), ok {ok:.3} V", (tap - hand) / hand * 100.0);
+    println!("sample: tap {tap:.5} V against {hand:.5} V from the divider formula ({:+.3} %), ok {ok:.3} V", (tap - hand) / hand * 100.0);
     judge_operating_point(&design, tap, ok).unwrap();
 }
 

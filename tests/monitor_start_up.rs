@@ -304,7 +304,7 @@ fn gate_area_matches_a_hand_count() {
     let design = Comparator::load(&committed("design/comparator.toml")).unwrap();
     let area = ibias_gate_area_um2(&design).unwrap();
     let hand = (2.0 + 6.0 + 9.0) * 30.0 * 4.0 + 7.5 * 4.0;
-    println!("  gate area on ibias {area} um2, by hand {hand} um2");
+    println!("  gate area on ibias {area} um2, counted from the design value {hand} um2");
     assert_eq!(area, 2070.0);
     assert_eq!(area, hand);
 
@@ -393,7 +393,7 @@ fn turn_on_follows_the_summary_by_hand() {
     let summary = read_summary(&committed("fit/summary.csv")).unwrap();
     let turn_on = mirror_turn_on_v(&summary, "tt", 27.0, 200e-9).unwrap();
     let hand = 0.6408 + (2.0 * 200e-9 / (26.238e-6 * 0.5f64)).sqrt() + 0.15;
-    println!("  turn-on {turn_on:.5} V, by hand {hand:.5} V");
+    println!("  turn-on {turn_on:.5} V, from the formula {hand:.5} V");
     assert!((turn_on - hand).abs() < 1e-12);
     assert!(
         mirror_turn_on_v(&summary, "tt", 85.0, 200e-9).is_err(),

@@ -90,7 +90,7 @@ fn check_law(case: &str, outcome: &Outcome, law: &dyn Fn(f64) -> f64) -> f64 {
         assert_eq!(outcome.values[&name].len(), 1, "{name} is printed once");
         let measured = outcome.value(&name).unwrap();
         let hand = falling_by_hand(law(celsius));
-        println!("  {case}, {celsius} C: falling {measured:.6} V against {hand:.6} V by hand ({:+.1} uV)", (measured - hand) * 1e6);
+        println!("  {case}, {celsius} C: falling {measured:.6} V against {hand:.6} V from the stand-in's law ({:+.1} uV)", (measured - hand) * 1e6);
         assert!(near(measured, hand, 1e-3), "{name} within 1 mV");
         hands.push(hand);
 
@@ -105,7 +105,7 @@ fn check_law(case: &str, outcome: &Outcome, law: &dyn Fn(f64) -> f64) -> f64 {
     let least = hands.iter().cloned().fold(f64::MAX, f64::min);
     let drift_hand = (greatest - least) * 1e3;
     let drift = outcome.value("drift_mv").unwrap();
-    println!("  {case}: drift {drift:.4} mV against {drift_hand:.4} mV by hand");
+    println!("  {case}: drift {drift:.4} mV against {drift_hand:.4} mV from the stand-in's law");
     assert_eq!(outcome.values["drift_mv"].len(), 1, "one drift figure");
     assert!(near(drift, drift_hand, 1.0), "drift within 1 mV");
 
