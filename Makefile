@@ -54,16 +54,13 @@ fit: $(TOOL)
 # The main job signs off both blocks; the monitor runs even when the comparator fails.
 signoff: views monitor-views
 	status=0; signoff run signoff/comparator.toml || status=1; \
-		signoff run signoff/monitor.toml || status=1; \
-		signoff run signoff/monitor_ramps.toml || status=1; exit $$status
+		signoff run signoff/monitor.toml || status=1; exit $$status
 
 signoff-comparator: views
 	signoff run signoff/comparator.toml
 
-# signoff refuses the ramp benches under monitor.toml, so monitor_ramps.toml judges the ramp rows in its place.
 signoff-monitor: monitor-views
-	status=0; signoff run signoff/monitor.toml || status=1; \
-		signoff run signoff/monitor_ramps.toml || status=1; exit $$status
+	signoff run signoff/monitor.toml
 
 # Size the monitor from its limits, the committed fit summaries and the comparator's predictions and tables.
 monitor-size: $(TOOL) $(FITTED)
@@ -157,11 +154,11 @@ monitor-crossings: monitor-views
 # The monitor's long Monte Carlo runs the slow bench with 500 samples at each CI corner, outside CI.
 monitor-mc500: monitor-views
 	mkdir -p build
-	signoff sim signoff/monitor_ramps.toml slow --schematic --samples 500 --out build/monitor_mc500 > build/monitor_mc500.log
+	signoff sim signoff/monitor.toml slow --schematic --samples 500 --out build/monitor_mc500 > build/monitor_mc500.log
 	mv build/monitor_mc500.log build/monitor_mc500/sim.log
 	DESIGN=design/monitor.toml scripts/sim_report.sh build/monitor_mc500 doc/monitor_mc500.md "500-sample Monte Carlo of the monitor" \
 		"The slow-ramp bench ran with 500 mismatch samples at each CI corner on the monitor's schematic netlist." \
-		"signoff sim signoff/monitor_ramps.toml slow --schematic --samples 500 --out build/monitor_mc500" "slow" \
+		"signoff sim signoff/monitor.toml slow --schematic --samples 500 --out build/monitor_mc500" "slow" \
 		"Falling threshold, 2.90 V within 2%, mean and 3 sigma, on the slow ramp" \
 		"Rising threshold, 3.00 V within 2%, mean and 3 sigma, on the slow ramp" \
 		"Rising minus falling threshold, every mismatch sample, on the slow ramp"

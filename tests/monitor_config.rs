@@ -5,18 +5,6 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const LOCKED: &str = "signoff/monitor.limits.toml";
-const STAND_IN: &str = "signoff/monitor_ramps.toml";
-const RAMP_ROWS: [&str; 9] = [
-    "falling_threshold",
-    "rising_threshold",
-    "hysteresis",
-    "falling_threshold_stretch",
-    "drift",
-    "drift_stretch",
-    "fast_fall",
-    "fast_rise",
-    "fast_edges",
-];
 
 fn read(path: &str) -> toml::Value {
     fs::read_to_string(path).unwrap().parse().unwrap_or_else(|error| panic!("{path} does not parse: {error}"))
@@ -36,48 +24,42 @@ fn without(entry: &toml::Value, keys: &[&str]) -> toml::value::Table {
 }
 
 #[test]
-fn the_stand_in_copies_the_locked_corners_and_ramp_rows() {
-    let locked = read(LOCKED);
-    let stand_in = read(STAND_IN);
-
-    // compare the corners
-    let corners = |value: &toml::Value| value.get("corner").unwrap().as_array().unwrap().clone();
-    assert_eq!(corners(&locked), corners(&stand_in), "the stand-in's corners differ from the locked ones");
-    for key in ["kind", "kit"] {
-        assert_eq!(locked.get(key), stand_in.get(key), "the stand-in's {key} differs");
-    }
-
-    // compare each ramp row, less the added reason
-    for row in RAMP_ROWS {
-        let original = named(&locked, "spec", row).unwrap_or_else(|| panic!("the locked file has no row {row}"));
-        let copy = named(&stand_in, "spec", row).unwrap_or_else(|| panic!("the stand-in has no row {row}"));
-        assert_eq!(without(original, &[]), without(copy, &["reason"]), "row {row} differs from the locked one");
-        let reason = copy.get("reason").and_then(|text| text.as_str()).unwrap_or("");
-        assert!(reason.split_whitespace().count() >= 3, "row {row} needs a reason of several words");
-        println!("{row}: equal to the locked row");
-    }
-
-    // It holds no other row, so it judges nothing the locked file does not.
-    let rows = stand_in.get("spec").unwrap().as_array().unwrap();
-    assert_eq!(rows.len(), RAMP_ROWS.len());
-}
-
-#[test]
 fn the_monitor_configuration_includes_the_lock_and_has_no_layout() {
     let config = read("signoff/monitor.toml");
+    let locked = read(LOCKED);
+
+    // check the include, the library and the benches
     assert_eq!(config.get("include").and_then(|text| text.as_str()), Some(LOCKED));
     let library = config.get("library").unwrap();
     assert_eq!(library.get("layout").and_then(|text| text.as_str()), Some(""));
     for bench in ["slow", "temperature", "fast", "supply"] {
         assert!(named(&config, "bench", bench).is_some(), "signoff/monitor.toml lists no bench {bench}");
+        println!("bench {bench}: listed");
     }
 
-    // The stand-in plants the fault on the schematic item of the hysteresis row.
-    let stand_in = read(STAND_IN);
-    let fault = named(&stand_in, "fault", "hysteresis_switch_off").expect("the stand-in plants the switch fault");
-    assert_eq!(fault.get("fails").and_then(|text| text.as_str()), Some("spec:hysteresis/schematic"));
-    let fault = named(&stand_in, "fault", "ok_pulldown_long").expect("the stand-in plants the pull-down fault");
-    assert_eq!(fault.get("fails").and_then(|text| text.as_str()), Some("spec:fast_fall/schematic"));
+    // check each fault's patch and the schematic item it must fail
+    let faults = [
+        ("hysteresis_switch_off", "tests/faults/hysteresis_switch_off.patch", "hysteresis", "slow"),
+        ("ok_pulldown_long", "tests/faults/ok_pulldown_long.patch", "fast_fall", "fast"),
+    ];
+    let listed = config.get("fault").and_then(|list| list.as_array()).map_or(0, Vec::len);
+    assert_eq!(listed, faults.len(), "signoff/monitor.toml must plant exactly the two monitor faults");
+    for (name, patch, row, bench) in faults {
+        let fault = named(&config, "fault", name).unwrap_or_else(|| panic!("monitor.toml plants no fault {name}"));
+        let field = |key: &str| fault.get(key).and_then(|text| text.as_str());
+        assert_eq!(field("patch"), Some(patch), "fault {name} plants another patch");
+        assert_eq!(field("build"), Some("make monitor-netlist"), "fault {name} must rebuild the netlist");
+        let fails = format!("spec:{row}/schematic");
+        assert_eq!(field("fails"), Some(fails.as_str()), "fault {name} must fail the schematic item of {row}");
+        let text = fs::read_to_string(patch).unwrap_or_else(|error| panic!("{patch} cannot be read: {error}"));
+        assert!(text.starts_with("Deliberate test bug"), "{patch} must open with its notice");
+
+        // The row must be locked and measured by a listed bench, or the fault could never be judged.
+        let locked_row = named(&locked, "spec", row).unwrap_or_else(|| panic!("the locked file has no row {row}"));
+        let figure = locked_row.get("figure").and_then(|text| text.as_str()).unwrap();
+        assert!(figure.starts_with(&format!("{bench}.")), "row {row} reads {figure}, not the {bench} bench");
+        println!("fault {name}: {patch} must fail {fails}");
+    }
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -169,13 +151,14 @@ fn the_crossing_study_copies_the_locked_rows_and_corners() {
     let locked = read(LOCKED);
     let crossings = read("signoff/monitor_crossings.toml");
 
-    // Each row equals the locked one, less its corner list and the added reason.
+    // Each row equals the locked one, less its corner list and either file's reason.
     let rows = crossings.get("spec").unwrap().as_array().unwrap();
     assert!(!rows.is_empty());
     for copy in rows {
         let name = copy.get("name").and_then(|text| text.as_str()).unwrap();
         let original = named(&locked, "spec", name).unwrap_or_else(|| panic!("the locked file has no row {name}"));
-        assert_eq!(without(original, &["corners"]), without(copy, &["reason"]), "row {name} differs from the locked one");
+        let (original, copy) = (without(original, &["corners", "reason"]), without(copy, &["reason"]));
+        assert_eq!(original, copy, "row {name} differs from the locked one");
         println!("crossing row {name}: equal to the locked row");
     }
 

@@ -8,7 +8,7 @@ jolly-pair sizes, draws and signs off the differential comparator of a brown-out
 make signoff
 ```
 
-This builds the tool, writes the views from the design values and runs `signoff run` on `signoff/comparator.toml`, `signoff/monitor.toml` and `signoff/monitor_ramps.toml`, in that order. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, view and fault that is not built or not met yet. The monitor has no layout in this release, so both of its runs end `SIGNOFF OPEN` at best: each row's layout item stands in `signoff/pending` until the monitor is laid out.
+This builds the tool, writes the views from the design values and runs `signoff run` on `signoff/comparator.toml` and then on `signoff/monitor.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, view and fault that is not built or not met yet. The monitor has no layout in this release, so its run ends `SIGNOFF OPEN` at best: each row's layout item stands in `signoff/pending` until the monitor is laid out.
 
 ## Tests
 
@@ -22,7 +22,7 @@ On a fresh clone `make test` first builds the tool and fits the devices into `bu
 make verilog-test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs the tests, rebuilds the fits, the designs and every view from source and compares them with the committed copies, runs the layout checks, runs the comparator's whole sign-off, writes the report, runs the Verilog test, runs both monitor configurations whole and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs the tests, rebuilds the fits, the designs and every view from source and compares them with the committed copies, runs the layout checks, runs the comparator's whole sign-off, writes the report, runs the Verilog test, runs the monitor's whole sign-off, writes its report and prints `signoff/pending`.
 
 ## What you need
 
@@ -81,11 +81,11 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `fit` | sweeps both hv devices at every corner and at -40, 27 and 125 C, writes the gm/ID tables to `build/fit/` and the summaries to `fit/`, fits `rhigh` and the switch's on-resistance into `fit/rhigh.csv`, `fit/rhigh_mismatch.csv` and `fit/switch.csv`, and always fits again |
 | `signoff` | `make views monitor-views`, then the whole sign-off of both blocks |
 | `signoff-comparator` | `make views`, then `signoff run signoff/comparator.toml` |
-| `signoff-monitor` | `make monitor-views`, then `signoff run` on `signoff/monitor.toml` and `signoff/monitor_ramps.toml` |
+| `signoff-monitor` | `make monitor-views`, then `signoff run signoff/monitor.toml` |
 | `monitor-size` | sizes the monitor from `signoff/monitor.limits.toml`, the committed fits and `design/prediction.csv`, and writes `design/monitor.toml` and `design/monitor_prediction.csv` |
 | `monitor-views` | writes `cells/monitor.sch` from the design value, then `make monitor-netlist` |
 | `monitor-netlist` | netlists `cells/monitor.sch` with xschem and the kit's `xschemrc` into `cells/monitor.spice` (`scripts/monitor_netlist.sh`) |
-| `monitor-report` | after `make signoff-monitor`, writes `doc/monitor_prediction.md` with each monitor prediction beside the measured figure, and the monitor's datasheet `doc/monitor_datasheet.md`, from both monitor runs |
+| `monitor-report` | after `make signoff-monitor`, writes `doc/monitor_prediction.md` with each monitor prediction beside the measured figure, and the monitor's datasheet `doc/monitor_datasheet.md`, from the monitor's run |
 | `monitor-crossings` | every monitor bench at the eight crossings of `signoff/monitor_crossings.toml` (ss with bcs and ff with wcs, sf and fs, each at -40 C and 125 C) through `signoff sim`, and `doc/monitor_crossings.md` (not part of CI) |
 | `monitor-mc500` | the slow bench with 500 samples at each CI corner through `signoff sim`, and `doc/monitor_mc500.md` (not part of CI) |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, puts each planted fault's predicted figure beside the fault run's, and fails on a gain prediction more than 3 dB off or a worst delay more than 5% off that `signoff/pending` does not list |
@@ -174,7 +174,7 @@ On the fast ramp ok stays low while vdd is under 1 V at every CI corner (its pea
 
 Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets its bias current only once vdd clears the mirror's own VSG. An ideal source would bias the comparator at vdd = 0 and hide its start-up. The supply bench leaves the mirror's reference branch out of `supply_ua`.
 
-`signoff/monitor.toml` includes the locked limits, gives the monitor `layout = ""` and lists both benches. signoff refuses the slow bench there: a deck must use `{vdd}` when the corners hold different supplies and the row gives no reason, and the locked ramp drives vdd itself while the locked rows give no reason. The schematic items of the three slow rows therefore stand in `signoff/pending` with a `tool:` reason. `signoff/monitor_ramps.toml` holds copies of the locked corners and ramp rows, each with a `reason` that says why the corner's vdd does not apply, and signoff judges them there. `tests/monitor_config.rs` checks that the copies equal the locked rows. Both monitor faults run in that configuration.
+`signoff/monitor.toml` includes the locked limits, gives the monitor `layout = ""`, lists the four benches and plants both monitor faults. Each locked ramp row states in its `reason` that its bench drives vdd with the ramp, so signoff judges the slow, fast and temperature benches although they never use the corner's `{vdd}`. With no layout, every row's layout item fails and stands in `signoff/pending` until the next release, while its `ROW/schematic` item is held to the limit on the schematic netlist. The locked area rows read the layout's bounding box, so the binding one stands in `signoff/pending` too. `tests/monitor_config.rs` checks the include, the empty layout, the benches and the items that the faults must fail.
 
 ## Faults
 
@@ -185,8 +185,8 @@ Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink s
 | `second_stage_bias_halved` | M6 at half its current: an even count halved, an odd count kept with a unit of half the width | `spec:delay` |
 | `tail_cascode_gate_on_ibias` | MTC's gate moved from vcasc to ibias, which puts MT in triode | `spec:mt_margin` |
 | `guard_ring_deleted` | the pair row drawn without its tap ring (a patch of `src/layout/mod.rs`) | `make check-layout`, which must print `guard ring missing around` |
-| `hysteresis_switch_off` | the monitor's switch gate wired to vss, so the switch never turns on (a patch of `cells/monitor.sch`, in `signoff/monitor_ramps.toml`) | `spec:hysteresis/schematic` |
-| `ok_pulldown_long` | the second inverter's NMOS drawn 450 um long in place of 0.45 um, so ok falls late on the fast ramp while the slow ramp still reads both thresholds (a patch of `cells/monitor.sch`, in `signoff/monitor_ramps.toml`) | `spec:fast_fall/schematic` |
+| `hysteresis_switch_off` | the monitor's switch gate wired to vss, so the switch never turns on (a patch of `cells/monitor.sch`, in `signoff/monitor.toml`) | `spec:hysteresis/schematic` |
+| `ok_pulldown_long` | the second inverter's NMOS drawn 450 um long in place of 0.45 um, so ok falls late on the fast ramp while the slow ramp still reads both thresholds (a patch of `cells/monitor.sch`, in `signoff/monitor.toml`) | `spec:fast_fall/schematic` |
 
 The comparator's circuit faults are patches of the design value, written by `tests/faults/make_patches.py`, which `make size` runs after sizing so that they always fit the current design. The monitor's faults are written by `tests/faults/make_monitor_patch.py` and `tests/faults/make_monitor_fast_patch.py` from the schematic, and CI runs both after `make monitor-views`.
 
