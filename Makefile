@@ -77,8 +77,7 @@ monitor-symbol: $(TOOL)
 # The monitor's prediction table and datasheet, run after make signoff-monitor.
 monitor-report: $(TOOL)
 	$(TOOL) monitor report --prediction design/monitor_prediction.csv --run build/signoff/monitor \
-		--ramps build/signoff/monitor-ramps --limits signoff/monitor.limits.toml \
-		--out doc/monitor_prediction.md --datasheet doc/monitor_datasheet.md
+		--limits signoff/monitor.limits.toml --out doc/monitor_prediction.md --datasheet doc/monitor_datasheet.md
 
 monitor-schematic: $(TOOL)
 	$(TOOL) monitor schematic --design design/monitor.toml --out cells/monitor.sch

@@ -177,16 +177,13 @@ enum MonitorCommand {
         #[arg(long, default_value = "cells/monitor.sym")]
         out: PathBuf,
     },
-    /// Put each prediction beside the sign-off runs' figures, and write the datasheet
+    /// Put each prediction beside the sign-off run's figures, and write the datasheet
     Report {
         #[arg(long, default_value = "design/monitor_prediction.csv")]
         prediction: PathBuf,
         /// the folder of `signoff run signoff/monitor.toml`
         #[arg(long, default_value = "build/signoff/monitor")]
         run: PathBuf,
-        /// the folder of `signoff run signoff/monitor_ramps.toml`
-        #[arg(long, default_value = "build/signoff/monitor-ramps")]
-        ramps: PathBuf,
         #[arg(long, default_value = "signoff/monitor.limits.toml")]
         limits: PathBuf,
         #[arg(long, default_value = "doc/monitor_prediction.md")]
@@ -299,8 +296,8 @@ fn monitor(command: MonitorCommand) -> Result<(), Error> {
             println!("wrote {} with the pins {}", out.display(), names.join(" "));
             Ok(())
         }
-        MonitorCommand::Report { prediction, run, ramps, limits, out, datasheet } => {
-            monitor_report::run(&monitor_report::Paths { prediction, run, ramps, limits, out, datasheet })
+        MonitorCommand::Report { prediction, run, limits, out, datasheet } => {
+            monitor_report::run(&monitor_report::Paths { prediction, run, limits, out, datasheet })
         }
     }
 }

@@ -16,6 +16,7 @@ const PREDICTION_HEADER: &str = "row,corner,condition,value,unit";
 const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 const NETLIST: &str = "schematic";
 const CELL_NETLIST: &str = "cells/monitor.spice";
+const CONFIGURATION: &str = "monitor";
 const THRESHOLDS: [(&str, &str); 2] = [("falling_threshold", "falling"), ("rising_threshold", "rising")];
 const HYSTERESIS: &str = "hysteresis";
 const SUPPLY: &str = "supply";
@@ -34,7 +35,6 @@ const CAUGHT_BY: &str = "caught by ";
 pub struct Paths {
     pub prediction: PathBuf,
     pub run: PathBuf,
-    pub ramps: PathBuf,
     pub limits: PathBuf,
     pub out: PathBuf,
     pub datasheet: PathBuf,
@@ -110,7 +110,7 @@ impl Run {
     }
 }
 
-/// Where a row's figures come from: the one run that measured it, or why neither did.
+/// Where a row's figures come from: the run, or why it measured none.
 enum Source<'a> {
     Measured { run: &'a Run, verdict: &'a Item, worst: f64 },
     Missing { reason: String },
@@ -267,34 +267,16 @@ fn read_run(folder: &Path) -> Result<Run, Error> {
     })
 }
 
-// Check that both runs simulated the same monitor netlist
-fn check_runs(runs: &[Run; 2]) -> Result<(), Error> {
-    if runs[0].name == runs[1].name {
-        return Err(Error(format!(
-            "{} and {} hold runs of the same name {}, so one of them is not the other configuration's run",
-            runs[0].report.display(),
-            runs[1].report.display(),
-            runs[0].name
-        )));
+// Check that the run is the monitor's and names the netlist it simulated
+fn check_run(run: &Run) -> Result<(), Error> {
+    if run.name != CONFIGURATION {
+        return Err(Error::file(
+            &run.report,
+            format!("holds a run named {}, so it is not the run of the {CONFIGURATION} configuration", run.name),
+        ));
     }
-    let hashes: Vec<&str> = runs
-        .iter()
-        .map(|run| {
-            run.inputs
-                .iter()
-                .find(|(file, _)| file == CELL_NETLIST)
-                .map(|(_, hash)| hash.as_str())
-                .ok_or_else(|| Error::file(&run.report, format!("does not list {CELL_NETLIST} among its inputs")))
-        })
-        .collect::<Result<_, _>>()?;
-    if hashes[0] != hashes[1] {
-        return Err(Error(format!(
-            "the two runs read different netlists of the monitor ({CELL_NETLIST} {} in {}, {} in {}), so run both again",
-            hashes[0],
-            runs[0].folder.display(),
-            hashes[1],
-            runs[1].folder.display()
-        )));
+    if !run.inputs.iter().any(|(file, _)| file == CELL_NETLIST) {
+        return Err(Error::file(&run.report, format!("does not list {CELL_NETLIST} among its inputs")));
     }
     Ok(())
 }
@@ -303,61 +285,59 @@ fn same(one: f64, other: f64) -> bool {
     (one - other).abs() <= 1e-9 * one.abs().max(other.abs()).max(1e-12)
 }
 
-// Find the run that measured a row, or gather why neither did
-fn source<'a>(runs: &'a [Run; 2], row: &Row, limits: &Specification) -> Result<Source<'a>, Error> {
-    let measuring: Vec<&Run> = runs.iter().filter(|run| run.measures(&row.name)).collect();
+// Take a row's figures from the run, or gather why it has none
+fn source<'a>(run: &'a Run, row: &Row, limits: &Specification) -> Result<Source<'a>, Error> {
     let key = format!("spec.{}.schematic", row.name);
-    match measuring.as_slice() {
-        [run] => {
-            let verdict = run.verdict(row).ok_or_else(|| {
-                Error::file(&run.report, format!("gives no verdict on {}, although {} holds its figures", row.name, run.values_path.display()))
-            })?;
-            let worst = run.figure(&key).ok_or_else(|| Error::file(&run.report, format!("has no figure {key}, although {} holds the row", run.values_path.display())))?;
-            if !run.values.iter().any(|figure| figure.row == row.name && same(figure.value, worst)) {
-                return Err(Error(format!(
-                    "{} gives {key} as {worst}, which is none of the values of {} in {}, so the two files come from different runs",
-                    run.report.display(),
-                    row.name,
-                    run.values_path.display()
-                )));
-            }
-            for figure in run.values.iter().filter(|figure| figure.row == row.name) {
-                if !limits.corners.iter().any(|corner| corner.name == figure.corner) {
-                    return Err(Error::file(
-                        &run.values_path,
-                        format!("gives {} at {}, a corner that the limits do not list", row.name, figure.corner),
-                    ));
-                }
-            }
-            Ok(Source::Measured { run, verdict, worst })
+    if !run.measures(&row.name) {
+        if run.figure(&key).is_some() {
+            return Err(Error::file(&run.report, format!("has the figure {key}, but {} holds no value of {}", run.values_path.display(), row.name)));
         }
-        [] => {
-            let mut reasons = Vec::new();
-            for run in runs {
-                if run.figure(&key).is_some() {
-                    return Err(Error::file(&run.report, format!("has the figure {key}, but {} holds no value of {}", run.values_path.display(), row.name)));
-                }
-                let Some(verdict) = run.verdict(row) else {
-                    continue;
-                };
-                if verdict.status == "pass" || verdict.status.starts_with("met") {
-                    return Err(Error::file(
-                        &run.report,
-                        format!("says {} is met ('{}'), but {} holds no value of it", row.name, verdict.text, run.values_path.display()),
-                    ));
-                }
-                reasons.push(format!("`{}` says \"{}\"", run.folder.display(), verdict.text));
-            }
-            let reason = if reasons.is_empty() { "neither run judged the row".to_string() } else { reasons.join(", and ") };
-            Ok(Source::Missing { reason })
+        let Some(verdict) = run.verdict(row) else {
+            return Ok(Source::Missing { reason: format!("`{}` gives no verdict on the row", run.folder.display()) });
+        };
+        if verdict.status == "pass" || verdict.status.starts_with("met") {
+            return Err(Error::file(
+                &run.report,
+                format!("says {} is met ('{}'), but {} holds no value of it", row.name, verdict.text, run.values_path.display()),
+            ));
         }
-        _ => Err(Error(format!(
-            "both {} and {} hold values of {}, and the report takes each row from one run",
-            runs[0].values_path.display(),
-            runs[1].values_path.display(),
-            row.name
-        ))),
+        return Ok(Source::Missing { reason: format!("`{}` says \"{}\"", run.folder.display(), verdict.text) });
     }
+
+    // check the verdict and the worst figure against the values
+    let verdict = run.verdict(row).ok_or_else(|| {
+        Error::file(&run.report, format!("gives no verdict on {}, although {} holds its figures", row.name, run.values_path.display()))
+    })?;
+    let worst = run.figure(&key).ok_or_else(|| Error::file(&run.report, format!("has no figure {key}, although {} holds the row", run.values_path.display())))?;
+    if !run.values.iter().any(|figure| figure.row == row.name && same(figure.value, worst)) {
+        return Err(Error(format!(
+            "{} gives {key} as {worst}, which is none of the values of {} in {}, so the two files come from different runs",
+            run.report.display(),
+            row.name,
+            run.values_path.display()
+        )));
+    }
+
+    // check each value's corner, and that a row without a spread gives one value a place
+    let mut places: Vec<(&str, &str)> = Vec::new();
+    for figure in run.values.iter().filter(|figure| figure.row == row.name) {
+        if !limits.corners.iter().any(|corner| corner.name == figure.corner) {
+            return Err(Error::file(
+                &run.values_path,
+                format!("gives {} at {}, a corner that the limits do not list", row.name, figure.corner),
+            ));
+        }
+        if figure.condition.starts_with("3sigma of ") {
+            continue;
+        }
+        let place = (figure.corner.as_str(), figure.condition.as_str());
+        if places.contains(&place) {
+            let at = [place.0, place.1].iter().filter(|part| !part.is_empty()).copied().collect::<Vec<_>>().join(" ");
+            return Err(Error::file(&run.values_path, format!("gives {} at {at} twice", row.name)));
+        }
+        places.push(place);
+    }
+    Ok(Source::Measured { run, verdict, worst })
 }
 
 fn corners_of<'a>(row: &Row, limits: &'a Specification) -> Vec<&'a CornerSpec> {
@@ -551,7 +531,7 @@ fn in_unit(path: &Path, value: f64, from: &str, to: &str) -> Result<f64, Error> 
 struct Inputs<'a> {
     paths: &'a Paths,
     prediction: &'a Prediction,
-    runs: &'a [Run; 2],
+    run: &'a Run,
     limits: &'a Specification,
     sources: Vec<(&'a Row, Source<'a>)>,
     written_on: String,
@@ -601,13 +581,12 @@ fn prediction_text(inputs: &Inputs) -> Result<String, Error> {
     let limits = inputs.limits;
     let mut text = String::new();
 
-    // notice and the runs
+    // notice and the run
     let _ = writeln!(
         text,
-        "<!-- Generated by `jolly-pair monitor report` (src/monitor/report.rs) from {}, {} and {}; rerun make monitor-report rather than editing this file. -->\n",
+        "<!-- Generated by `jolly-pair monitor report` (src/monitor/report.rs) from {} and {}; rerun make monitor-report rather than editing this file. -->\n",
         paths.prediction.display(),
-        paths.run.display(),
-        paths.ramps.display()
+        paths.run.display()
     );
     let _ = writeln!(text, "# Predicted and measured figures of the monitor\n");
     let generator = match &prediction.note {
@@ -618,10 +597,9 @@ fn prediction_text(inputs: &Inputs) -> Result<String, Error> {
         text,
         "You can read here how far each figure that the sizer predicted for the brown-out monitor lies from the figure \
          that signoff measured on the monitor's schematic netlist. The predictions were read from `{}`{generator}. The \
-         measured figures were read from the sign-off runs in {} and {}. The tables were written on {}.\n",
+         measured figures were read from the sign-off run in {}. The tables were written on {}.\n",
         paths.prediction.display(),
-        inputs.runs[0].label(),
-        inputs.runs[1].label(),
+        inputs.run.label(),
         inputs.written_on
     );
     let _ = writeln!(text, "Every error is the predicted figure minus the measured one, and a percentage is taken of the measured figure.\n");
@@ -903,15 +881,14 @@ fn value_rows(text: &mut String, inputs: &Inputs, names: &[&str]) -> Result<(), 
 fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
     let paths = inputs.paths;
     let limits = inputs.limits;
-    let runs = inputs.runs;
+    let run = inputs.run;
     let mut text = String::new();
 
     // notice and design
     let _ = writeln!(
         text,
-        "<!-- Generated by `jolly-pair monitor report` (src/monitor/report.rs) from {}, {} and {}; rerun make monitor-report rather than editing this file. -->\n",
+        "<!-- Generated by `jolly-pair monitor report` (src/monitor/report.rs) from {} and {}; rerun make monitor-report rather than editing this file. -->\n",
         paths.run.display(),
-        paths.ramps.display(),
         paths.limits.display()
     );
     let _ = writeln!(text, "# monitor datasheet\n");
@@ -940,33 +917,28 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
         let _ = writeln!(text, "| {} | {direction} | {} | {function} |", pin.name, pin.direction);
     }
 
-    // runs
-    let _ = writeln!(text, "\n## Sign-off runs\n");
+    // run
+    let _ = writeln!(text, "\n## Sign-off run\n");
     let _ = writeln!(
         text,
-        "The figures come from two runs of signoff on the same netlist. Signoff refuses the ramp benches under \
-         `signoff/monitor.toml`, because the locked ramps drive vdd themselves and the locked rows give no reason for \
-         that. The second configuration, `signoff/monitor_ramps.toml`, copies the locked corners and ramp rows with \
-         that reason, and its run gives the ramp figures. Each row below names the run that measured it. The datasheet \
-         was written on {}.\n",
+        "The figures come from one run of signoff on the monitor's schematic netlist. The table gives its verdict, \
+         the checks it left out and the rows it measured. The datasheet was written on {}.\n",
         inputs.written_on
     );
     let _ = writeln!(text, "| Run | Folder | signoff | Verdict | Checks left out | Rows measured |");
     let _ = writeln!(text, "|---|---|---|---|---|---|");
-    for run in runs {
-        let measured: Vec<&str> = limits.rows.iter().filter(|row| run.measures(&row.name)).map(|row| row.name.as_str()).collect();
-        let left_out = if run.not_run.is_empty() { "none".to_string() } else { run.not_run.join(", ") };
-        let measured = if measured.is_empty() { "none".to_string() } else { measured.join(", ") };
-        let _ = writeln!(
-            text,
-            "| {} | `{}` | {} | {}, so {} | {left_out} | {measured} |",
-            run.name,
-            run.folder.display(),
-            run.version,
-            run.verdict,
-            verdict_meaning(&run.verdict)
-        );
-    }
+    let measured: Vec<&str> = limits.rows.iter().filter(|row| run.measures(&row.name)).map(|row| row.name.as_str()).collect();
+    let left_out = if run.not_run.is_empty() { "none".to_string() } else { run.not_run.join(", ") };
+    let measured = if measured.is_empty() { "none".to_string() } else { measured.join(", ") };
+    let _ = writeln!(
+        text,
+        "| {} | `{}` | {} | {}, so {} | {left_out} | {measured} |",
+        run.name,
+        run.folder.display(),
+        run.version,
+        run.verdict,
+        verdict_meaning(&run.verdict)
+    );
 
     // corners
     let _ = writeln!(text, "\n## Corners\n");
@@ -1000,26 +972,26 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
          corner and sample, and Where gives the place where it fell. A stretch row is a goal beyond the specification \
          and does not gate sign-off. The sections below give each row at each corner.\n"
     );
-    let _ = writeln!(text, "| Parameter | Limit | Worst | Unit | Where | Status | Run |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "| Parameter | Limit | Worst | Unit | Where | Status |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
     let mut notes = String::new();
     for (row, source) in &inputs.sources {
-        let (figure, place, status, folder) = match source {
+        let (figure, place, status) = match source {
             Source::Measured { run, verdict, worst } => {
                 let place = place_of(&verdict.text).ok_or_else(|| {
                     Error::file(&run.report, format!("cannot read where {} fell from '{}'", row.name, verdict.text))
                 })?;
-                (significant(*worst, 5), place.to_string(), status_text(row, verdict), format!("`{}`", run.folder.display()))
+                (significant(*worst, 5), place.to_string(), status_text(row, verdict))
             }
             Source::Missing { reason } => {
                 notes.push_str(&missing_sentence(&format!("The row {}", row.name), reason));
                 let stretch = if row.stretch { " (stretch)" } else { "" };
-                (NOT_MEASURED.to_string(), String::new(), format!("{NOT_MEASURED}{stretch}"), String::new())
+                (NOT_MEASURED.to_string(), String::new(), format!("{NOT_MEASURED}{stretch}"))
             }
         };
         let _ = writeln!(
             text,
-            "| {} | {} | {figure} | {} | {} | {status} | {folder} |",
+            "| {} | {} | {figure} | {} | {} | {status} |",
             escaped(&row.about),
             limit_text(row),
             row.unit,
@@ -1122,26 +1094,24 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
          verdict and the figure are signoff's own, read from the run's report.json.\n"
     );
     let mut table = Vec::new();
-    for run in runs {
-        match &run.faults {
-            Faults::LeftOut => {
-                let _ = writeln!(text, "The run in `{}` left out the fault check, so it planted no fault.\n", run.folder.display());
-            }
-            Faults::Judged { items, notes } if items.is_empty() => {
-                let why = if notes.is_empty() { String::new() } else { format!(" (signoff notes \"{}\")", notes.join("; ")) };
-                let _ = writeln!(text, "The run in `{}` planted no fault{why}.\n", run.folder.display());
-            }
-            Faults::Judged { items, .. } => {
-                for item in items {
-                    table.push((run, item, fault_figure(run, item)?));
-                }
+    match &run.faults {
+        Faults::LeftOut => {
+            let _ = writeln!(text, "The run in `{}` left out the fault check, so it planted no fault.", run.folder.display());
+        }
+        Faults::Judged { items, notes } if items.is_empty() => {
+            let why = if notes.is_empty() { String::new() } else { format!(" (signoff notes \"{}\")", notes.join("; ")) };
+            let _ = writeln!(text, "The run in `{}` planted no fault{why}.", run.folder.display());
+        }
+        Faults::Judged { items, .. } => {
+            for item in items {
+                table.push((item, fault_figure(run, item)?));
             }
         }
     }
     if !table.is_empty() {
-        let _ = writeln!(text, "| Fault | Run | Verdict | Caught by | Figure | Where | Signoff's text |");
-        let _ = writeln!(text, "|---|---|---|---|---|---|---|");
-        for (run, item, figure) in table {
+        let _ = writeln!(text, "| Fault | Verdict | Caught by | Figure | Where | Signoff's text |");
+        let _ = writeln!(text, "|---|---|---|---|---|---|");
+        for (item, figure) in table {
             let verdict = match item.status.as_str() {
                 "pass" => "caught",
                 "fail" => "not caught",
@@ -1153,9 +1123,8 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
             };
             let _ = writeln!(
                 text,
-                "| {} | {} | {verdict} | {} | {value} | {} | {} |",
+                "| {} | {verdict} | {} | {value} | {} | {} |",
                 item.name,
-                run.name,
                 escaped(&row),
                 escaped(&place),
                 escaped(&item.text)
@@ -1165,12 +1134,10 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
 
     // inputs
     let _ = writeln!(text, "\n## Run inputs\n");
-    let _ = writeln!(text, "| Run | File | SHA-256 |");
-    let _ = writeln!(text, "|---|---|---|");
-    for run in runs {
-        for (file, hash) in &run.inputs {
-            let _ = writeln!(text, "| {} | `{file}` | `{hash}` |", run.name);
-        }
+    let _ = writeln!(text, "| File | SHA-256 |");
+    let _ = writeln!(text, "|---|---|");
+    for (file, hash) in &run.inputs {
+        let _ = writeln!(text, "| `{file}` | `{hash}` |");
     }
     Ok(text)
 }
@@ -1192,42 +1159,38 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     // read every input before writing
     let prediction = read_prediction(&paths.prediction)?;
     println!("read {} predicted figures from {}", prediction.figures.len(), paths.prediction.display());
-    let runs = [read_run(&paths.run)?, read_run(&paths.ramps)?];
-    for run in &runs {
-        println!(
-            "read the run {} in {}: verdict {}, {} values, {} spec items",
-            run.name,
-            run.folder.display(),
-            run.verdict,
-            run.values.len(),
-            run.items.len()
-        );
-    }
-    check_runs(&runs)?;
+    let run = read_run(&paths.run)?;
+    println!(
+        "read the run {} in {}: verdict {}, {} values, {} spec items",
+        run.name,
+        run.folder.display(),
+        run.verdict,
+        run.values.len(),
+        run.items.len()
+    );
+    check_run(&run)?;
     let limits = limits::read(&paths.limits)?;
 
-    // find the run of each row
+    // take each row's figures from the run
     let mut sources = Vec::new();
     for row in &limits.rows {
-        let source = source(&runs, row, &limits)?;
+        let source = source(&run, row, &limits)?;
         match &source {
-            Source::Measured { run, verdict, worst } => {
-                println!("{}: worst {} {} from {}, {}", row.name, significant(*worst, 5), row.unit, run.folder.display(), status_text(row, verdict))
+            Source::Measured { verdict, worst, .. } => {
+                println!("{}: worst {} {}, {}", row.name, significant(*worst, 5), row.unit, status_text(row, verdict))
             }
             Source::Missing { reason } => println!("{}: not measured, because {reason}", row.name),
         }
         sources.push((row, source));
     }
-    for run in &runs {
-        for figure in &run.values {
-            if limits.rows.iter().all(|row| row.name != figure.row) {
-                return Err(Error::file(&run.values_path, format!("holds the row {}, which {} does not list", figure.row, paths.limits.display())));
-            }
+    for figure in &run.values {
+        if limits.rows.iter().all(|row| row.name != figure.row) {
+            return Err(Error::file(&run.values_path, format!("holds the row {}, which {} does not list", figure.row, paths.limits.display())));
         }
     }
 
     // write both documents
-    let inputs = Inputs { paths, prediction: &prediction, runs: &runs, limits: &limits, sources, written_on: commit_note() };
+    let inputs = Inputs { paths, prediction: &prediction, run: &run, limits: &limits, sources, written_on: commit_note() };
     let prediction_text = prediction_text(&inputs)?;
     let datasheet = datasheet_text(&inputs)?;
     for (path, text) in [(&paths.out, prediction_text), (&paths.datasheet, datasheet)] {
