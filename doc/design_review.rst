@@ -112,3 +112,8 @@ Second review
      - The fault patch halved M6 with an integer division, so a count of 7 became 3, a larger cut than its header says.
      - The fault halves the sink exactly. An even count is halved, and an odd count keeps its units, which take a copy of the sink unit at half its width on the 5 nm grid. A design whose half finger would fall under 0.3 um or off the grid is refused with a message, never given a rounded count.
      - Fixed. ``tests/patches.rs``, run by ``make test``, plants every fault in the present design value and in copies with sink counts of 2, 3, 7 and 14, tail counts of 2 and 3, a 0.375 um load finger and an odd sink at a 0.6 um finger, builds each with ``jolly-pair views`` and checks that M6 carries exactly half its width and that the patch's text says what it plants. An odd sink with a 0.59 um or 0.605 um finger is refused.
+   * - 14
+     - The ramp rows gave no reason
+     - signoff refused the ramp benches.
+     - The locked ramp rows gained a reason, so the stand-in and its ``tool:`` rows went.
+     - Run MONITOR-LOCK-7cab77c judged every ramp row on the schematic and caught both faults.
