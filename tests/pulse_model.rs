@@ -1,0 +1,154 @@
+// Pulse replay of the Verilog model
+
+use std::fs;
+use std::os::unix::fs::symlink;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const SCRIPT: &str = "benches/pulse_model.sh";
+const INPUT: &str = "tests/cases/pulse_model_input.txt";
+const FIXTURE_DELAY: &str = "3169.66";
+
+struct Outcome {
+    passed: bool,
+    stdout: String,
+    stderr: String,
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("pulse_model").join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// Write the model from the fixture run, with the given delays
+fn model(folder: &Path, rise: &str, fall: &str) -> PathBuf {
+    let generated = folder.join("generated.v");
+    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
+        .arg("report")
+        .args(["--prediction", "tests/cases/datasheet_prediction.csv", "--values", "tests/cases/datasheet_values.csv"])
+        .args(["--run", "tests/cases/datasheet_project/built/signoff/comparator/report.json"])
+        .args(["--pending", "tests/cases/report_pending_none"])
+        .args(["--out".as_ref(), folder.join("prediction.md").as_os_str()])
+        .args(["--datasheet".as_ref(), folder.join("datasheet.md").as_os_str()])
+        .args(["--verilog".as_ref(), generated.as_os_str()])
+        .output()
+        .expect("the jolly-pair binary runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = fs::read_to_string(&generated).unwrap();
+    let changed = text
+        .replace(&format!("RISE_NS = {FIXTURE_DELAY};"), &format!("RISE_NS = {rise};"))
+        .replace(&format!("FALL_NS = {FIXTURE_DELAY};"), &format!("FALL_NS = {fall};"));
+    assert_ne!(changed, text, "the model holds the fixture's delay");
+    let path = folder.join("comparator.v");
+    fs::write(&path, changed).unwrap();
+    println!("wrote {} with a rise of {rise} ns and a fall of {fall} ns", path.display());
+    path
+}
+
+// Run the replay in a run folder that holds the given input
+fn replay(folder: &Path, model: &Path, input: Option<&str>, path: Option<&Path>) -> Outcome {
+    let run = folder.join("run");
+    fs::create_dir_all(&run).unwrap();
+    if let Some(text) = input {
+        fs::write(run.join("pulse_input.txt"), text).unwrap();
+    }
+    let mut command = Command::new(SCRIPT);
+    command.arg(model).env("SIGNOFF_DIR", &run);
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    let output = command.output().expect("the script runs");
+    let outcome = Outcome {
+        passed: output.status.success(),
+        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
+    };
+    println!("{} in {}: exit {}", model.display(), run.display(), if outcome.passed { "zero" } else { "non-zero" });
+    print!("{}", outcome.stdout);
+    eprint!("{}", outcome.stderr);
+    outcome
+}
+
+fn input() -> String {
+    fs::read_to_string(INPUT).unwrap()
+}
+
+// The input steps to 100 mV at 2 us and back at 2.8 us, to 10 mV at 10 us, to -100 mV at 16 us and back at 18 us.
+// An inertial delay of 1000 ns rising and 3000 ns falling drops the 0.8 us pulse and the 2 us one, so out only
+// rises at 10 us + 1000 ns.
+#[test]
+fn inertial_model_drops_both_pulses() {
+    let folder = scratch("inertial");
+    let model = model(&folder, "1000", "3000");
+    let outcome = replay(&folder, &model, Some(&input()), None);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    assert!(outcome.stdout.contains("pulse_model_tb: out is 1 at 11000.000 ns of the replay"));
+    assert!(outcome.stdout.contains("model_edges = 1\n"));
+}
+
+#[test]
+fn missing_input_fails() {
+    let folder = scratch("no_input");
+    let model = model(&folder, "1000", "3000");
+    let outcome = replay(&folder, &model, None, None);
+    assert!(!outcome.passed);
+    assert!(outcome.stderr.contains("pulse_input.txt is missing or empty"));
+    assert!(!outcome.stdout.contains("model_edges"));
+}
+
+#[test]
+fn garbled_input_fails() {
+    let folder = scratch("garbled");
+    let model = model(&folder, "1000", "3000");
+    let text = input();
+    for (name, changed, cause) in [
+        ("word", text.replacen("1.0000000000e-05", "ten microseconds", 1), "cannot be read"),
+        ("late_start", text.replacen(" 0.0000000000e+00 ", " 1.0000000000e-09 ", 1), "does not start with a sample at time 0"),
+        ("backwards", text.replacen("1.6000000000e-05", "1.0000000000e-06", 1), "goes back in time"),
+    ] {
+        assert_ne!(changed, text, "{name} changes the input");
+        let outcome = replay(&folder, &model, Some(&changed), None);
+        assert!(!outcome.passed, "{name} must fail");
+        assert!(outcome.stdout.contains(cause), "{name}");
+        assert!(!outcome.stdout.contains("model_edges"), "{name}");
+    }
+}
+
+#[test]
+fn missing_model_fails() {
+    let folder = scratch("no_model");
+    let absent = folder.join("absent.v");
+    let outcome = replay(&folder, &absent, Some(&input()), None);
+    assert!(!outcome.passed);
+    assert!(outcome.stderr.contains(&format!("{} is missing or empty", absent.display())));
+}
+
+#[test]
+fn unsettled_model_fails() {
+    let folder = scratch("unsettled");
+    let model = model(&folder, "1000", "300000");
+    let outcome = replay(&folder, &model, Some(&input()), None);
+    assert!(!outcome.passed);
+    assert!(outcome.stdout.contains("not settled"));
+}
+
+#[test]
+fn missing_iverilog_fails() {
+    let folder = scratch("no_iverilog");
+    let model = model(&folder, "1000", "3000");
+
+    // Make PATH a folder of links to every tool the script needs but Icarus, because Icarus may share a folder with them.
+    let bin = folder.join("bin");
+    fs::create_dir_all(&bin).unwrap();
+    for tool in ["bash", "dirname", "cat", "grep"] {
+        let found = Command::new("which").arg(tool).output().unwrap();
+        let target = String::from_utf8_lossy(&found.stdout).trim().to_string();
+        assert!(!target.is_empty(), "{tool} is on PATH");
+        symlink(&target, bin.join(tool)).unwrap();
+    }
+    let outcome = replay(&folder, &model, Some(&input()), Some(&bin));
+    assert!(!outcome.passed);
+    assert!(outcome.stderr.contains("iverilog is not on PATH"));
+}
