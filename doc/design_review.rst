@@ -106,7 +106,7 @@ Second review
      - The monitor's CI gate
      - ``signoff sim`` judges only the rows of the configuration that it reads and ignores ``signoff/pending``, so a configuration that lost its include would gate nothing.
      - ``signoff/monitor.toml`` includes the locked limits, gives the monitor ``layout = ""``, and CI runs ``signoff run`` on it whole after the comparator's run. Each row's layout item stands in ``signoff/pending`` until the next release.
-     - ``.ci/run`` runs ``make signoff-monitor``, which runs ``signoff run`` on ``signoff/monitor.toml`` and on ``signoff/monitor_ramps.toml``, and fails when either fails. signoff refuses the slow bench under ``signoff/monitor.toml``, because the locked ramp never uses ``{vdd}`` and the locked rows give no reason, so the three slow rows' schematic items stand there with a ``tool:`` row. ``signoff/monitor_ramps.toml`` copies the locked corners and slow rows with a reason added and judges them, and ``tests/monitor_config.rs`` checks that the copies equal the locked rows and that ``signoff/monitor.toml`` keeps its include and ``layout = ""``.
+     - ``.ci/run`` runs ``make signoff-monitor``, which runs ``signoff run`` on ``signoff/monitor.toml`` whole and fails when it fails. ``tests/monitor_config.rs`` checks that ``signoff/monitor.toml`` keeps its include and ``layout = ""``, lists the four benches and plants both monitor faults on the schematic items that they must fail.
    * - 13
      - Halving an odd sink
      - The fault patch halved M6 with an integer division, so a count of 7 became 3, a larger cut than its header says.
