@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases, and from the review of the monitor and lean-comparator plan, whose findings 9 and 13 touch the comparator and findings 10 and 11 the monitor. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
+The findings come from the plan's design review, written before any design work, and from a second review of the plan, which filed three more cases, and from the review of the monitor and lean-comparator plan, whose findings 9 and 13 touch the comparator and findings 10 and 11 the monitor. Row V is a fault found in the Verilog model after the reviews. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose test comes with a later part names that test and says that it has not run yet.
 
 First review
 ------------
@@ -117,3 +117,8 @@ Second review
      - signoff refused the ramp benches.
      - The locked ramp rows gained a reason, so the stand-in and its ``tool:`` rows went.
      - Run MONITOR-LOCK-7cab77c judged every ramp row on the schematic and caught both faults.
+   * - V
+     - The model swallowed short pulses
+     - An inertial worst delay dropped a 1 us pulse that the extracted circuit passed.
+     - Each edge's own worst delay, as a transport delay.
+     - Row ``model_edges`` and fault ``model_inertial_delay``.

@@ -7,7 +7,8 @@ use std::process::Command;
 
 const SCRIPT: &str = "benches/pulse_model.sh";
 const INPUT: &str = "tests/cases/pulse_model_input.txt";
-const FIXTURE_DELAY: &str = "3169.66";
+const FIXTURE_RISE: &str = "1605.57";
+const FIXTURE_FALL: &str = "4191.38";
 
 struct Outcome {
     passed: bool,
@@ -27,9 +28,10 @@ fn model(folder: &Path, rise: &str, fall: &str) -> PathBuf {
     let generated = folder.join("generated.v");
     let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
         .arg("report")
-        .args(["--prediction", "tests/cases/datasheet_prediction.csv", "--values", "tests/cases/datasheet_values.csv"])
-        .args(["--run", "tests/cases/datasheet_project/built/signoff/comparator/report.json"])
-        .args(["--pending", "tests/cases/report_pending_none"])
+        .args(["--prediction", "tests/fixtures/comparator_run/prediction.csv"])
+        .args(["--values", "tests/fixtures/comparator_run/built/signoff/comparator/spec/values.csv"])
+        .args(["--run", "tests/fixtures/comparator_run/built/signoff/comparator/report.json"])
+        .args(["--pending", "tests/cases/report_pending_delay_ss"])
         .args(["--out".as_ref(), folder.join("prediction.md").as_os_str()])
         .args(["--datasheet".as_ref(), folder.join("datasheet.md").as_os_str()])
         .args(["--verilog".as_ref(), generated.as_os_str()])
@@ -38,8 +40,8 @@ fn model(folder: &Path, rise: &str, fall: &str) -> PathBuf {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = fs::read_to_string(&generated).unwrap();
     let changed = text
-        .replace(&format!("RISE_NS = {FIXTURE_DELAY};"), &format!("RISE_NS = {rise};"))
-        .replace(&format!("FALL_NS = {FIXTURE_DELAY};"), &format!("FALL_NS = {fall};"));
+        .replace(&format!("RISE_NS = {FIXTURE_RISE};"), &format!("RISE_NS = {rise};"))
+        .replace(&format!("FALL_NS = {FIXTURE_FALL};"), &format!("FALL_NS = {fall};"));
     assert_ne!(changed, text, "the model holds the fixture's delay");
     let path = folder.join("comparator.v");
     fs::write(&path, changed).unwrap();
@@ -76,13 +78,45 @@ fn input() -> String {
 }
 
 // The input steps to 100 mV at 2 us and back at 2.8 us, to 10 mV at 10 us, to -100 mV at 16 us and back at 18 us.
+// With 1000 ns rising and 3000 ns falling, out rises at 3000 ns, falls at 2800 + 3000 = 5800 ns, rises at 11000 ns
+// and falls at 19000 ns. The last rise would come at 18000 + 1000 = 19000 ns, no later than the fall before it,
+// so it is held 1 ns after that fall.
+#[test]
+fn model_passes_both_pulses() {
+    let folder = scratch("transport");
+    let model = model(&folder, "1000", "3000");
+    let outcome = replay(&folder, &model, Some(&input()), None);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    let edges: Vec<&str> = outcome.stdout.lines().filter(|line| line.contains(" ns of the replay")).collect();
+    assert_eq!(
+        edges,
+        [
+            "pulse_model_tb: out is 1 at 3000.000 ns of the replay",
+            "pulse_model_tb: out is 0 at 5800.000 ns of the replay",
+            "pulse_model_tb: out is 1 at 11000.000 ns of the replay",
+            "pulse_model_tb: out is 0 at 19000.000 ns of the replay",
+            "pulse_model_tb: out is 1 at 19001.000 ns of the replay",
+        ]
+    );
+    assert!(outcome.stdout.contains("model_edges = 5\n"));
+}
+
 // An inertial delay of 1000 ns rising and 3000 ns falling drops the 0.8 us pulse and the 2 us one, so out only
-// rises at 10 us + 1000 ns.
+// rises at 10 us + 1000 ns. The fault patch plants exactly that in the generated model.
 #[test]
 fn inertial_model_drops_both_pulses() {
     let folder = scratch("inertial");
-    let model = model(&folder, "1000", "3000");
-    let outcome = replay(&folder, &model, Some(&input()), None);
+    let transport = model(&folder, "1000", "3000");
+    let inertial = folder.join("inertial.v");
+    let status = Command::new("patch")
+        .args(["-s", "-o"])
+        .arg(&inertial)
+        .arg(&transport)
+        .arg("tests/faults/model_inertial_delay.patch")
+        .status()
+        .expect("patch runs");
+    assert!(status.success(), "the fault patch applies to the generated model");
+    let outcome = replay(&folder, &inertial, Some(&input()), None);
     assert!(outcome.passed, "{}", outcome.stderr);
     assert!(outcome.stdout.contains("pulse_model_tb: out is 1 at 11000.000 ns of the replay"));
     assert!(outcome.stdout.contains("model_edges = 1\n"));

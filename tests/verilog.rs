@@ -6,8 +6,17 @@ use std::os::unix::fs::symlink;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-const VALUES: &str = "tests/cases/datasheet_values.csv";
+const VALUES: &str = "tests/fixtures/comparator_run/built/signoff/comparator/spec/values.csv";
 const SCRIPT: &str = "scripts/verilog_test.sh";
+
+// the fixture run's worst delay of each edge, in ns
+const RISE: &str = "1605.57";
+const FALL: &str = "4191.38";
+
+// A delay as the script prints it
+fn printed(delay: &str) -> String {
+    format!("{:.3}", delay.parse::<f64>().unwrap())
+}
 
 struct Outcome {
     passed: bool,
@@ -27,9 +36,9 @@ fn generate(folder: &Path) -> PathBuf {
     let model = folder.join("comparator.v");
     let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
         .arg("report")
-        .args(["--prediction", "tests/cases/datasheet_prediction.csv", "--values", VALUES])
-        .args(["--run", "tests/cases/datasheet_project/built/signoff/comparator/report.json"])
-        .args(["--pending", "tests/cases/report_pending_none"])
+        .args(["--prediction", "tests/fixtures/comparator_run/prediction.csv", "--values", VALUES])
+        .args(["--run", "tests/fixtures/comparator_run/built/signoff/comparator/report.json"])
+        .args(["--pending", "tests/cases/report_pending_delay_ss"])
         .args(["--out".as_ref(), folder.join("prediction.md").as_os_str()])
         .args(["--datasheet".as_ref(), folder.join("datasheet.md").as_os_str()])
         .args(["--verilog".as_ref(), model.as_os_str()])
@@ -62,9 +71,9 @@ fn run_test(model: &Path, expected: &[&str], path: Option<&Path>) -> Outcome {
 fn variant(model: &Path, folder: &Path, name: &str, rise: &str, fall: &str) -> PathBuf {
     let text = fs::read_to_string(model).unwrap();
     let changed = text
-        .replace("RISE_NS = 3169.66;", &format!("RISE_NS = {rise};"))
-        .replace("FALL_NS = 3169.66;", &format!("FALL_NS = {fall};"));
-    assert_ne!(changed, text, "the model holds the fixture's delay");
+        .replace(&format!("RISE_NS = {RISE};"), &format!("RISE_NS = {rise};"))
+        .replace(&format!("FALL_NS = {FALL};"), &format!("FALL_NS = {fall};"));
+    assert_ne!(changed, text, "the model holds the fixture's delays");
     let path = folder.join(format!("{name}.v"));
     fs::write(&path, changed).unwrap();
     path
@@ -76,17 +85,20 @@ fn generated_model_passes_the_truth_table() {
     let model = generate(&folder);
     let outcome = run_test(&model, &[VALUES], None);
     assert!(outcome.passed, "{}", outcome.stderr);
-    assert!(outcome.stdout.contains("worst delay of tests/cases/datasheet_values.csv is 3169.660 ns"));
-    assert!(outcome.stdout.contains("PASS: 14 checks"));
+    assert!(outcome.stdout.contains(&format!(
+        "worst delays of {VALUES} are {} ns rising and {} ns falling",
+        printed(RISE),
+        printed(FALL)
+    )));
+    assert!(outcome.stdout.contains("PASS: 30 checks"));
 }
 
 #[test]
 fn swapped_edges_are_caught() {
     let folder = scratch("swapped");
     let model = generate(&folder);
-    let unequal = variant(&model, &folder, "unequal", "1397.7", "3169.66");
-    assert!(run_test(&unequal, &["1397.7", "3169.66"], None).passed, "the unswapped model must pass");
-    let outcome = run_test(&unequal, &["3169.66", "1397.7"], None);
+    assert!(run_test(&model, &[RISE, FALL], None).passed, "the unswapped model must pass");
+    let outcome = run_test(&model, &[FALL, RISE], None);
     assert!(!outcome.passed);
     assert!(outcome.stdout.contains("FAIL: just before the rise"));
 }
@@ -95,19 +107,39 @@ fn swapped_edges_are_caught() {
 fn delay_off_by_two_is_caught() {
     let folder = scratch("off_by_two");
     let model = generate(&folder);
-    for (name, delay) in [
-        ("plus_2_ns", "3171.66"),
-        ("minus_2_ns", "3167.66"),
-        ("twice", "6339.32"),
-        ("half", "1584.83"),
-        ("plus_2_ps", "3169.662"),
-        ("minus_2_ps", "3169.658"),
+    let shifted = |delay: &str, factor: f64, step: f64| format!("{:.3}", delay.parse::<f64>().unwrap() * factor + step);
+    for (name, rise, fall) in [
+        ("rise_plus_2_ns", shifted(RISE, 1.0, 2.0), FALL.to_string()),
+        ("fall_minus_2_ns", RISE.to_string(), shifted(FALL, 1.0, -2.0)),
+        ("rise_twice", shifted(RISE, 2.0, 0.0), FALL.to_string()),
+        ("fall_half", RISE.to_string(), shifted(FALL, 0.5, 0.0)),
+        ("rise_plus_2_ps", shifted(RISE, 1.0, 0.002), FALL.to_string()),
+        ("fall_minus_2_ps", RISE.to_string(), shifted(FALL, 1.0, -0.002)),
+        ("both_the_worse", FALL.to_string(), FALL.to_string()),
     ] {
-        let wrong = variant(&model, &folder, name, delay, delay);
+        let wrong = variant(&model, &folder, name, &rise, &fall);
         let outcome = run_test(&wrong, &[VALUES], None);
         assert!(!outcome.passed, "{name} must fail");
         assert!(outcome.stderr.contains("the testbench failed"), "{name}");
     }
+}
+
+// The fault that the pulse bench must catch, planted in a copy of the generated model
+#[test]
+fn inertial_model_fails_the_pulse_checks() {
+    let folder = scratch("inertial");
+    let model = generate(&folder);
+    let status = Command::new("patch")
+        .args(["-s", "-o"])
+        .arg(folder.join("inertial.v"))
+        .arg(&model)
+        .arg("tests/faults/model_inertial_delay.patch")
+        .status()
+        .expect("patch runs");
+    assert!(status.success(), "the fault patch applies to the generated model");
+    let outcome = run_test(&folder.join("inertial.v"), &[VALUES], None);
+    assert!(!outcome.passed);
+    assert!(outcome.stdout.contains("FAIL: just after the leading edge"));
 }
 
 #[test]
@@ -164,7 +196,12 @@ fn script_takes_the_worst_delay_in_either_order() {
     for values in [Path::new(VALUES), reversed.as_path()] {
         let outcome = run_test(&model, &[values.to_str().unwrap()], None);
         assert!(outcome.passed, "{}", outcome.stderr);
-        assert!(outcome.stdout.contains(&format!("worst delay of {} is 3169.660 ns", values.display())));
+        assert!(outcome.stdout.contains(&format!(
+            "worst delays of {} are {} ns rising and {} ns falling",
+            values.display(),
+            printed(RISE),
+            printed(FALL)
+        )));
     }
 }
 
@@ -177,12 +214,21 @@ fn script_refuses_missing_or_garbled_values() {
     assert!(!outcome.passed && outcome.stderr.contains(&format!("{} is missing or empty", absent.display())));
 
     let header = "row,where,value,unit,netlist";
+    let edges = "rise_delay,tt_3v3_27 vcm=0.9,1.2,us,layout\nfall_delay,tt_3v3_27 vcm=0.9,3.1,us,layout\n";
+    let delays = "delay,tt_3v3_27 vcm=0.9,1.2,us,layout\ndelay,tt_3v3_27 vcm=0.9,3.1,us,layout\n";
     for (name, text, cause) in [
-        ("no_header", "delay,tt_3v3_27 vcm=0.9,3.1,us,layout\n".to_string(), "line 1: expected the header"),
-        ("no_delay", format!("{header}\ngain,tt_3v3_27 vcm=0.9,80,dB,layout\n"), "has no delay row"),
-        ("not_a_number", format!("{header}\ndelay,tt_3v3_27 vcm=0.9,fast,us,layout\n"), "delay fast is not a number"),
-        ("wrong_unit", format!("{header}\ndelay,tt_3v3_27 vcm=0.9,3100,ns,layout\n"), "delay is in ns, not us"),
-        ("short_line", format!("{header}\ndelay,3.1,us\n"), "line 2 has too few fields"),
+        ("no_header", format!("{delays}{edges}"), "line 1: expected the header"),
+        ("no_delay", format!("{header}\n{edges}"), "has no delay row"),
+        ("no_rise", format!("{header}\n{delays}fall_delay,tt_3v3_27 vcm=0.9,3.1,us,layout\n"), "has no rise_delay row"),
+        ("no_fall", format!("{header}\n{delays}rise_delay,tt_3v3_27 vcm=0.9,1.2,us,layout\n"), "has no fall_delay row"),
+        ("not_a_number", format!("{header}\n{delays}{}", edges.replace("3.1,", "slow,")), "fall_delay slow is not a number"),
+        ("wrong_unit", format!("{header}\n{delays}{}", edges.replace("1.2,us", "1200,ns")), "rise_delay is in ns, not us"),
+        ("short_line", format!("{header}\n{delays}{edges}rise_delay,1.2,us\n"), "has too few fields"),
+        (
+            "stale_edges",
+            format!("{header}\n{delays}{}", edges.replace("3.1,", "3.0,")),
+            "gives the worse edge as 3000.000 ns, but the delay row's worst as 3100.000 ns",
+        ),
     ] {
         let values = folder.join(format!("{name}.csv"));
         fs::write(&values, text).unwrap();
@@ -197,11 +243,6 @@ struct Lint {
     errors: usize,
     warnings: Vec<String>,
     stderr: String,
-}
-
-fn delay_of(text: &str, name: &str) -> Option<f64> {
-    let start = format!("localparam real {name} = ");
-    text.lines().find_map(|line| line.trim().strip_prefix(start.as_str())?.strip_suffix(';')?.parse().ok())
 }
 
 // Lint the model in Verilator
@@ -234,19 +275,9 @@ fn lint(model: &Path, path: Option<&Path>) -> Lint {
         .collect();
     let errors = stderr.lines().filter(|line| line.starts_with("%Error")).count();
 
-    // Verilator takes the first delay for both edges and warns RISEFALLDLY. Waive that warning alone, and only
-    // while both delays of the model are equal, because then nothing is lost. Passing -Wno-RISEFALLDLY instead
-    // would also let through a model whose fall delay Verilator ignores.
-    let text = fs::read_to_string(model).unwrap_or_default();
-    let equal = matches!(
-        (delay_of(&text, "RISE_NS"), delay_of(&text, "FALL_NS")),
-        (Some(rise), Some(fall)) if rise == fall
-    );
-    let unexpected: Vec<&String> =
-        warnings.iter().filter(|warning| !(equal && warning.as_str() == "RISEFALLDLY")).collect();
-    let passed = output.status.success() && errors == 0 && unexpected.is_empty();
+    let passed = output.status.success() && errors == 0 && warnings.is_empty();
     println!(
-        "{}: verilator exit {}, {errors} errors, warnings {warnings:?}, unexpected {unexpected:?}, lint {}",
+        "{}: verilator exit {}, {errors} errors, warnings {warnings:?}, lint {}",
         model.display(),
         output.status.code().map_or("by signal".to_string(), |code| code.to_string()),
         if passed { "passed" } else { "failed" }
@@ -263,7 +294,7 @@ fn generated_model_passes_verilator() {
     assert!(!text.contains("wire real"));
     let outcome = lint(&model, None);
     assert!(outcome.passed, "{}", outcome.stderr);
-    assert_eq!((outcome.errors, outcome.warnings), (0, vec!["RISEFALLDLY".to_string()]));
+    assert_eq!((outcome.errors, outcome.warnings), (0, Vec::<String>::new()));
 }
 
 #[test]
@@ -282,21 +313,19 @@ fn wire_real_port_is_refused() {
     }
 }
 
+// The model switches ZERODLY off around its one variable delay, and nowhere else.
 #[test]
-fn unequal_delays_are_not_waived() {
-    let folder = scratch("lint_unequal");
+fn zero_delay_warning_shows_without_the_waiver() {
+    let folder = scratch("lint_zero_delay");
     let model = generate(&folder);
-    for (name, rise, fall) in [
-        ("rise_faster", "1397.7", "3169.66"),
-        ("fall_faster", "3169.66", "1397.7"),
-        ("rise_1_ps_slower", "3169.661", "3169.66"),
-        ("fall_1_ps_slower", "3169.66", "3169.661"),
-    ] {
-        let unequal = variant(&model, &folder, name, rise, fall);
-        let outcome = lint(&unequal, None);
-        assert!(!outcome.passed, "{name} must fail");
-        assert_eq!((outcome.errors, outcome.warnings), (0, vec!["RISEFALLDLY".to_string()]), "{name}");
-    }
+    let text = fs::read_to_string(&model).unwrap();
+    assert_eq!(text.matches("lint_off").count(), 1, "the model switches off one warning");
+    let changed: String = text.lines().filter(|line| !line.contains("verilator lint_")).map(|line| format!("{line}\n")).collect();
+    let unwaived = folder.join("unwaived.v");
+    fs::write(&unwaived, changed).unwrap();
+    let outcome = lint(&unwaived, None);
+    assert!(!outcome.passed);
+    assert_eq!((outcome.errors, outcome.warnings), (0, vec!["ZERODLY".to_string()]));
 }
 
 #[test]
@@ -304,8 +333,8 @@ fn other_warning_fails_lint() {
     let folder = scratch("lint_width");
     let model = generate(&folder);
     let text = fs::read_to_string(&model).unwrap();
-    let changed = text.replace("wire decided;", "wire [1:0] decided;");
-    assert_ne!(changed, text, "the model declares decided");
+    let changed = text.replace("reg delayed;", "reg [1:0] delayed;");
+    assert_ne!(changed, text, "the model declares delayed");
     let wide = folder.join("wide.v");
     fs::write(&wide, changed).unwrap();
     let outcome = lint(&wide, None);

@@ -11,6 +11,17 @@ use crate::Error;
 use serde_json::Value;
 
 const DELAY_ROW: &str = "delay";
+const EDGE_ROWS: [&str; 2] = ["rise_delay", "fall_delay"];
+
+// The narrowest pulse that the model gives, in ns
+const LEAST_WIDTH_NS: &str = "1";
+const NOT_MEASURED: &str = "not measured";
+
+// The pulse bench's rows and what each counts
+const PULSE_ROWS: [(&str, &str); 2] = [
+    ("pulse_edges", "crossings of out through vdd/2 in the extracted circuit"),
+    ("model_edges", "edges of out in the model, replayed in Icarus"),
+];
 const CELL_FIGURES: [&str; 3] = ["area_um2", "width_um", "height_um"];
 
 pub struct RunRecord {
@@ -140,6 +151,12 @@ fn place_of(text: &str) -> Option<&str> {
     Some(after.split_once("; ").map_or(after, |(place, _)| place))
 }
 
+// Read the limit from signoff's text, "VALUE UNIT (LIMIT) at PLACE"
+fn limit_of(text: &str) -> Option<&str> {
+    let (_, after) = text.split_once(" (")?;
+    Some(after.split_once(") at ")?.0)
+}
+
 fn status_of(verdict: &Verdict) -> String {
     let word = match verdict.status.as_str() {
         "pass" => "met",
@@ -247,8 +264,21 @@ impl Delay {
     }
 }
 
-// Take signoff's worst delay, the worse edge of the row
-pub fn worst_delay(path: &Path, run: &RunRecord, limits: &Specification) -> Result<Delay, Error> {
+/// The worst delay of each edge of out, from the project's own rows beside the delay row.
+pub struct EdgeDelays {
+    pub rise: Delay,
+    pub fall: Delay,
+}
+
+// Read "VALUE UNIT (LIMIT) at PLACE" from signoff's text on a row
+fn unit_of(text: &str) -> Option<&str> {
+    let (figure, _) = text.split_once(" (")?;
+    let (_, unit) = figure.split_once(' ')?;
+    Some(unit)
+}
+
+// Take each edge's worst delay, and check the worse of the two against the delay row
+pub fn edge_delays(path: &Path, run: &RunRecord, limits: &Specification) -> Result<EdgeDelays, Error> {
     let row = limits.row(DELAY_ROW).ok_or_else(|| Error(format!("the limits have no {DELAY_ROW} row")))?;
     let scale = match row.unit.as_str() {
         "s" => 1e12,
@@ -258,18 +288,56 @@ pub fn worst_delay(path: &Path, run: &RunRecord, limits: &Specification) -> Resu
         "ps" => 1.0,
         other => return Err(Error(format!("the {DELAY_ROW} row is in '{other}', not a unit of time"))),
     };
-    let value = run
-        .figure(&format!("spec.{DELAY_ROW}"))
-        .ok_or_else(|| Error::file(path, "has no spec.delay figure, so the Verilog model has no delay to take"))?;
-    let place = run
-        .verdict(row)
-        .and_then(|verdict| place_of(&verdict.text))
-        .ok_or_else(|| Error::file(path, "does not say where the worst delay fell"))?;
-    let picoseconds = (value * scale).round() as i64;
-    if picoseconds <= 0 {
-        return Err(Error::file(path, format!("gives the delay as {value} {}, not positive", row.unit)));
+
+    // Round up to the picosecond, so that the model is never faster than the run.
+    let picoseconds_of = |value: f64| (value * scale - 1e-6).ceil() as i64;
+
+    // read both edges
+    let mut edges = Vec::new();
+    for name in EDGE_ROWS {
+        let value = run
+            .figure(&format!("spec.{name}"))
+            .ok_or_else(|| Error::file(path, format!("has no spec.{name} figure, so the Verilog model has no delay for that edge")))?;
+        let verdict = run
+            .verdicts
+            .iter()
+            .find(|verdict| verdict.row == name && !verdict.stretch)
+            .ok_or_else(|| Error::file(path, format!("has no verdict on the row {name}")))?;
+        let unit = unit_of(&verdict.text)
+            .ok_or_else(|| Error::file(path, format!("cannot read the unit of {name} from '{}'", verdict.text)))?;
+        if unit != row.unit {
+            return Err(Error::file(
+                path,
+                format!("gives {name} in '{unit}', but the {DELAY_ROW} row is in '{}'", row.unit),
+            ));
+        }
+        let place = place_of(&verdict.text)
+            .ok_or_else(|| Error::file(path, format!("does not say where the worst {name} fell")))?;
+        let picoseconds = picoseconds_of(value);
+        if picoseconds <= 0 {
+            return Err(Error::file(path, format!("gives {name} as {value} {}, not positive", row.unit)));
+        }
+        edges.push(Delay { picoseconds, place: place.to_string() });
     }
-    Ok(Delay { picoseconds, place: place.to_string() })
+    let fall = edges.pop().expect("two edge rows");
+    let rise = edges.pop().expect("two edge rows");
+
+    // The worse edge must be the delay row's own figure, to avoid a model from stale or swapped rows.
+    let worst = run
+        .figure(&format!("spec.{DELAY_ROW}"))
+        .ok_or_else(|| Error::file(path, format!("has no spec.{DELAY_ROW} figure")))?;
+    let worse = rise.picoseconds.max(fall.picoseconds);
+    if worse != picoseconds_of(worst) {
+        return Err(Error::file(
+            path,
+            format!(
+                "gives the worse edge as {} ns, but the {DELAY_ROW} row's worst as {worst} {}",
+                if rise.picoseconds >= fall.picoseconds { rise.nanoseconds() } else { fall.nanoseconds() },
+                row.unit
+            ),
+        ));
+    }
+    Ok(EdgeDelays { rise, fall })
 }
 
 fn run_folder(run: &Path) -> String {
@@ -280,7 +348,7 @@ fn run_folder(run: &Path) -> String {
 }
 
 // Write the behavioural model
-pub fn verilog(run: &RunRecord, run_path: &Path, delay: &Delay) -> Result<String, Error> {
+pub fn verilog(run: &RunRecord, run_path: &Path, delays: &EdgeDelays) -> Result<String, Error> {
     let ports = ports()?;
     let mut text = String::new();
     let _ = writeln!(
@@ -299,29 +367,51 @@ pub fn verilog(run: &RunRecord, run_path: &Path, delay: &Delay) -> Result<String
     }
 
     // delays
-    let _ = writeln!(text, "\n    // worst measured delays");
-    let _ = writeln!(
-        text,
-        "    // Both edges take the worst delay of the run ({}), because signoff gives one figure for the worse edge.",
-        delay.place
-    );
-    let _ = writeln!(text, "    localparam real RISE_NS = {};", delay.nanoseconds());
-    let _ = writeln!(text, "    localparam real FALL_NS = {};", delay.nanoseconds());
-
-    // behaviour
-    let _ = writeln!(text, "\n    // judge supplies, bias and inputs");
-    let _ =
-        writeln!(text, "    // An unknown input voltage is carried as NaN, the only real that is unequal to itself.");
-    let _ =
-        writeln!(text, "    wire ready = vdd === 1'b1 && vss === 1'b0 && ibias === 1'b1 && inp == inp && inn == inn;");
-    let _ = writeln!(text, "    wire decided;");
-    let _ = writeln!(text, "\n    // follow the sign of inp - inn");
-    let _ = writeln!(
-        text,
-        "    assign #(RISE_NS, FALL_NS) decided = !ready ? 1'bx : inp > inn ? 1'b1 : inp < inn ? 1'b0 : 1'bx;"
-    );
-    let _ = writeln!(text, "    assign out = ready ? decided : 1'bx;");
-    let _ = writeln!(text, "endmodule");
+    let lines = [
+        String::new(),
+        "    // worst measured delay of each edge".into(),
+        format!("    // rise_delay is worst at {}, fall_delay at {}.", delays.rise.place, delays.fall.place),
+        format!("    localparam real RISE_NS = {};", delays.rise.nanoseconds()),
+        format!("    localparam real FALL_NS = {};", delays.fall.nanoseconds()),
+        String::new(),
+        "    // A pulse that the two delays would turn round comes out this wide, so that it is never lost.".into(),
+        format!("    localparam real LEAST_WIDTH_NS = {LEAST_WIDTH_NS};"),
+        String::new(),
+        "    // judge supplies, bias and inputs".into(),
+        "    // An unknown input voltage is carried as NaN, the only real that is unequal to itself.".into(),
+        "    wire ready = vdd === 1'b1 && vss === 1'b0 && ibias === 1'b1 && inp == inp && inn == inn;".into(),
+        "    wire decided = !ready ? 1'bx : inp > inn ? 1'b1 : inp < inn ? 1'b0 : 1'bx;".into(),
+        "    reg delayed;".into(),
+        "    realtime due;".into(),
+        String::new(),
+        "    // follow the sign of inp - inn".into(),
+        "    // Each change reaches out after its own edge's delay and none is dropped (a transport delay). A change that".into(),
+        "    // would overtake the one before it is held LEAST_WIDTH_NS after that one.".into(),
+        "    always @(decided) begin : follow".into(),
+        "        realtime at;".into(),
+        "        if (!ready)".into(),
+        "            at = $realtime;".into(),
+        "        else if (decided === 1'b1)".into(),
+        "            at = $realtime + RISE_NS;".into(),
+        "        else if (decided === 1'b0)".into(),
+        "            at = $realtime + FALL_NS;".into(),
+        "        else".into(),
+        "            at = $realtime + (RISE_NS < FALL_NS ? RISE_NS : FALL_NS);".into(),
+        "        if (at < due + LEAST_WIDTH_NS)".into(),
+        "            at = due + LEAST_WIDTH_NS;".into(),
+        "        due = at;".into(),
+        String::new(),
+        "        // This delay varies, so Verilator cannot prove it non-zero. Zero is meant on a power loss.".into(),
+        "        /* verilator lint_off ZERODLY */".into(),
+        "        delayed <= #(at - $realtime) decided;".into(),
+        "        /* verilator lint_on ZERODLY */".into(),
+        "    end".into(),
+        "    assign out = ready ? delayed : 1'bx;".into(),
+        "endmodule".into(),
+    ];
+    for line in lines {
+        let _ = writeln!(text, "{line}");
+    }
     Ok(text)
 }
 
@@ -346,7 +436,7 @@ pub fn datasheet(
     paths: &Inputs,
     run: &RunRecord,
     limits: &Specification,
-    delay: &Delay,
+    delays: &EdgeDelays,
     written_on: &str,
 ) -> Result<String, Error> {
     let ports = ports()?;
@@ -496,24 +586,64 @@ pub fn datasheet(
          variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, \
          section 6.7.1), and a variable port can be driven from one place only. You can compile the model with \
          `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a \
-         real-number model of the divider and the reference. Verilator warns that it uses one delay for both edges \
-         (RISEFALLDLY), which changes nothing here because both edges have the same delay. The output out follows \
-         the sign of inp - inn after the delay below. It is x at once while vdd is not 1, vss is not 0, ibias is \
-         not 1 or an input is NaN, and it is x one delay after the inputs become equal. Because the delay is \
-         inertial, an input pulse shorter than the delay never reaches out, and after a power loss longer than the \
-         delay out stays x for one delay once power returns.\n",
+         real-number model of the divider and the reference.\n",
         paths.verilog.display()
+    );
+    let (grown, shrunk, slower) = if delays.rise.picoseconds <= delays.fall.picoseconds {
+        ("positive", "negative", "falling")
+    } else {
+        ("negative", "positive", "rising")
+    };
+    let _ = writeln!(
+        text,
+        "The output out follows the sign of inp - inn. Each change reaches out after the delay of the edge that it \
+         makes, taken from the table below, and no change is dropped, however short the input pulse (a transport \
+         delay). Out therefore passes every input pulse, and neither edge is faster than the worst delay that the \
+         run measured for it. A {grown} pulse comes out longer than it went in by the difference of the two delays, \
+         and a {shrunk} pulse comes out shorter by it. A {shrunk} pulse shorter than the difference would come out \
+         after its own end, so its second edge is held {LEAST_WIDTH_NS} ns after its first, and out gives a pulse \
+         {LEAST_WIDTH_NS} ns wide one {slower} delay after the pulse began. Out is x at once while vdd is not 1, vss \
+         is not 0, ibias is not 1 or an input is NaN, and after such a loss it stays x until the delay of its new \
+         level has passed with all four good again. It is x the shorter of the two delays after the inputs become \
+         equal. The model switches off Verilator's ZERODLY warning around its one delay, which varies and is zero \
+         on a power loss.\n"
     );
     let _ = writeln!(text, "| Edge of out | Delay (ns) | Taken from |");
     let _ = writeln!(text, "|---|---|---|");
-    for edge in ["rising", "falling"] {
-        let _ = writeln!(text, "| {edge} | {} | worst delay, {} |", delay.nanoseconds(), delay.place);
+    for (edge, row, delay) in [("rising", EDGE_ROWS[0], &delays.rise), ("falling", EDGE_ROWS[1], &delays.fall)] {
+        let _ = writeln!(text, "| {edge} | {} | worst {row}, {} |", delay.nanoseconds(), delay.place);
     }
     let _ = writeln!(
         text,
-        "\nBoth edges take the worst delay of the run, because signoff gives one figure for the worse edge. \
-         Neither edge of the model is therefore faster than any delay that the run measured.\n"
+        "\nThe rows rise_delay and fall_delay are the project's own. They judge each edge of the delay bench under \
+         the delay row's conditions, and the worse of the two is the delay row's figure.\n"
     );
+
+    // the model against the circuit
+    let _ = writeln!(
+        text,
+        "The pulse bench of the same run feeds one input to the extracted circuit and replays it on the model in \
+         Icarus. Its inp - inn steps from 10 mV below the circuit's trip point to 100 mV above it for 1 us, back, \
+         to 10 mV above it, and to 100 mV below it for 2 us, with 10 ns edges.\n"
+    );
+    let _ = writeln!(text, "| Row | Figure | Limit | Value | Where | Status |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for (row, figure) in PULSE_ROWS {
+        let value = run.figure(&format!("spec.{row}"));
+        let verdict = run.verdicts.iter().find(|verdict| verdict.row == row && !verdict.stretch);
+        let (limit, value, place, status) = match (value, verdict) {
+            (Some(value), Some(verdict)) => {
+                let unreadable = || Error::file(paths.run, format!("cannot read the limit and place of {row} from '{}'", verdict.text));
+                let place = place_of(&verdict.text).ok_or_else(unreadable)?;
+                let limit = limit_of(&verdict.text).ok_or_else(unreadable)?;
+                (limit.to_string(), plain(value), place.to_string(), status_of(verdict))
+            }
+            (None, None) => (String::new(), NOT_MEASURED.to_string(), String::new(), NOT_MEASURED.to_string()),
+            _ => return Err(Error::file(paths.run, format!("gives the row {row} a figure or a verdict, but not both"))),
+        };
+        let _ = writeln!(text, "| {row} | {figure} | {limit} | {value} | {place} | {status} |");
+    }
+    let _ = writeln!(text);
 
     // inputs
     let _ = writeln!(text, "## Run inputs\n");

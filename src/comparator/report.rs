@@ -816,10 +816,10 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
     let limits = crate::limits::read(&paths.limits)?;
 
     // build the datasheet and the model
-    let delay = datasheet::worst_delay(&paths.run, &run, &limits)?;
-    let model = datasheet::verilog(&run, &paths.run, &delay)?;
+    let delays = datasheet::edge_delays(&paths.run, &run, &limits)?;
+    let model = datasheet::verilog(&run, &paths.run, &delays)?;
     let inputs = datasheet::Inputs { run: &paths.run, limits: &paths.limits, verilog: &paths.verilog };
-    let sheet = datasheet::datasheet(&inputs, &run, &limits, &delay, &commit_note())?;
+    let sheet = datasheet::datasheet(&inputs, &run, &limits, &delays, &commit_note())?;
 
     // gather the corners that signoff ran, demanding gain and delay at each
     let mut corners = corners_of(&values);
@@ -874,7 +874,12 @@ pub fn run(paths: &Paths) -> Result<(), Error> {
         fs::write(path, text).map_err(|error| Error::file(path, error))?;
         println!("wrote {}", path.display());
     }
-    println!("model delay {} ns on both edges, signoff's worst delay in {}", delay.nanoseconds(), paths.run.display());
+    println!(
+        "model delays {} ns rising and {} ns falling, signoff's worst of each edge in {}",
+        delays.rise.nanoseconds(),
+        delays.fall.nanoseconds(),
+        paths.run.display()
+    );
 
     // judge the gain and delay checks
     if problems.is_empty() {

@@ -8,6 +8,9 @@ module comparator_tb;
 
     // one step of the time precision either side of an edge
     localparam real STEP_NS = 0.001;
+
+    // the model's narrowest pulse
+    localparam real LEAST_WIDTH_NS = 1.0;
     localparam real VCM = 1.2;
     localparam real OVERDRIVE = 0.01;
     localparam real FAR = 0.1;
@@ -40,6 +43,35 @@ module comparator_tb;
         #(RISE_NS + FALL_NS + 1.0);
     endtask
 
+    // Send a pulse of the given width and check both edges of out. Its trailing edge comes after its own delay,
+    // but never sooner than LEAST_WIDTH_NS after the leading one.
+    task pulse(input real level, input real width, input [8*48-1:0] what);
+        real leading_delay, trailing_delay, leading_at, trailing_at, sent;
+        reg resting;
+        begin
+            resting = out;
+            leading_delay = resting ? FALL_NS : RISE_NS;
+            trailing_delay = resting ? RISE_NS : FALL_NS;
+            sent = $realtime;
+            leading_at = leading_delay;
+            trailing_at = width + trailing_delay;
+            if (trailing_at < leading_at + LEAST_WIDTH_NS)
+                trailing_at = leading_at + LEAST_WIDTH_NS;
+            $display("%0s: %0.3f ns wide, out expected to change at %0.3f and %0.3f ns", what, width, leading_at,
+                trailing_at);
+
+            // apply the pulse
+            inp = level;
+            #(width) inp = resting ? VCM + FAR : VCM - FAR;
+
+            // check the edges of out
+            #(sent + leading_at - STEP_NS - $realtime) expect_out(resting, "just before the leading edge");
+            #(2.0 * STEP_NS) expect_out(!resting, "just after the leading edge");
+            #(sent + trailing_at - STEP_NS - $realtime) expect_out(!resting, "just before the trailing edge");
+            #(2.0 * STEP_NS) expect_out(resting, "just after the trailing edge");
+        end
+    endtask
+
     initial begin
         if (RISE_NS <= 0.0 || FALL_NS <= 0.0)
             $fatal(1, "FAIL: pass RISE_NS and FALL_NS with iverilog -P");
@@ -62,10 +94,32 @@ module comparator_tb;
         #(FALL_NS - STEP_NS) expect_out(1'b1, "just before the fall");
         #(2.0 * STEP_NS) expect_out(1'b0, "just after the fall");
 
+        // pass a short positive pulse
+        inp = VCM - FAR;
+        settle;
+        pulse(VCM + OVERDRIVE, 0.5 * (RISE_NS < FALL_NS ? RISE_NS : FALL_NS), "positive pulse");
+        settle;
+        expect_out(1'b0, "after the positive pulse");
+
+        // pass a short negative pulse
+        inp = VCM + FAR;
+        settle;
+        pulse(VCM - OVERDRIVE, 0.5 * (RISE_NS < FALL_NS ? RISE_NS : FALL_NS), "negative pulse");
+        settle;
+        expect_out(1'b1, "after the negative pulse");
+
+        // pass a pulse no wider than the time step
+        pulse(VCM - OVERDRIVE, STEP_NS, "negative pulse of one step");
+        settle;
+        inp = VCM - OVERDRIVE;
+        settle;
+
         // lose each supply in turn
         vdd = 1'b0;
         #STEP_NS expect_out(1'bx, "vdd at 0");
         vdd = 1'b1;
+        #(FALL_NS - STEP_NS) expect_out(1'bx, "just before the fall after power");
+        #(2.0 * STEP_NS) expect_out(1'b0, "just after the fall after power");
         settle;
         expect_out(1'b0, "vdd back at 1");
         vss = 1'b1;

@@ -16,7 +16,7 @@ This builds the tool, writes the views from the design values and runs `signoff 
 make test
 ```
 
-On a fresh clone `make test` first builds the tool and fits the devices into `build/fit/` (about a minute on 8 cores), because the sizer's tests read the fitted tables. A second run reuses them. The Rust tests include the Icarus testbench of the Verilog model, run on a model written from a small excerpt of a sign-off run. After `make report` you check the written model against the run itself with:
+On a fresh clone `make test` first builds the tool and fits the devices into `build/fit/` (about a minute on 8 cores), because the sizer's tests read the fitted tables. A second run reuses them. The Rust tests include the Icarus testbench of the Verilog model, run on a model written from the files of one sign-off run in `tests/fixtures/comparator_run/`. After `make report` you check the written model against the run itself with:
 
 ```
 make verilog-test
@@ -53,7 +53,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `cells/monitor.sym` | the monitor's xschem symbol, written by `make monitor-views` from its ports; xschem descends into `cells/monitor.sch` beside it |
 | `cells/comparator.spice` | the netlist, written by `make views` |
 | `cells/comparator.sym` | the xschem symbol, written by `make views` from the design's cell name and ports, its pins in the `.subckt` order; its `spice_sym_def` makes xschem write `.include comparator.spice` in place of an empty subcircuit, so the monitor's netlist pulls in the comparator's own netlist |
-| `cells/comparator.v` | the behavioural Verilog model with the worst measured delay, written by `make report` |
+| `cells/comparator.v` | the behavioural Verilog model, written by `make report`: each edge of out follows inp - inn after the worst measured delay of that edge, as a transport delay, so that every input pulse reaches out |
 | `cells/comparator_op.inc` | the replicas of MT, MTC and M6 that the `op` bench biases, written by `make views` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff`; the writer drops the semicolon that lef21 3.0.0-pre.2 puts after `MACRO comparator`, which OpenROAD refuses |
 | `benches/` | ngspice testbenches that `signoff` runs on the comparator's extracted netlist |
@@ -89,7 +89,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `monitor-crossings` | every monitor bench at the eight crossings of `signoff/monitor_crossings.toml` (ss with bcs and ff with wcs, sf and fs, each at -40 C and 125 C) through `signoff sim`, and `doc/monitor_crossings.md` (not part of CI) |
 | `monitor-mc500` | the slow bench with 500 samples at each CI corner through `signoff sim`, and `doc/monitor_mc500.md` (not part of CI) |
 | `report` | after `make signoff`, writes `doc/prediction.md` with each prediction beside the measured figure from the run's `values.csv`, and the datasheet `doc/datasheet.md` and the Verilog model `cells/comparator.v` with signoff's own figures and verdicts from its `report.json`, puts each planted fault's predicted figure beside the fault run's, and fails on a gain prediction more than 3 dB off or a worst delay more than 5% off that `signoff/pending` does not list |
-| `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay that the script finds in the run's `values.csv`, a second reading of the figure that the model took from `report.json` |
+| `verilog-test` | after `make report`, runs the Icarus testbench on `cells/comparator.v` with the worst delay of each edge that the script finds in the run's `values.csv` (rows `rise_delay` and `fall_delay`, whose worse must be the `delay` row's worst), a second reading of the figures that the model took from `report.json`. The testbench checks both edges of a step, a short positive and a short negative pulse, a pulse of one time step, power loss and unknown inputs |
 | `mc500` | the offset and CMRR benches with 500 samples through `signoff sim`, and `doc/mc500.md` (not part of CI) |
 | `crossings` | every binding bench at the nine crossings of `signoff/crossings.toml` (sf and fs at 2.7 V and 3.6 V, -40 C and 125 C, and ff at 2.7 V and 125 C) through `signoff sim`, and `doc/crossings.md` (not part of CI) |
 | `ibias-ends` | the gain, CMRR and offset benches at each CI corner with ibias at 150 nA and 250 nA (`signoff/ibias_ends.toml`) through `signoff sim`, and `doc/ibias_ends.md` (not part of CI) |
@@ -126,7 +126,7 @@ Every bench is a plain ngspice deck that `signoff` runs on the extracted netlist
 | `gain` | `gain_db` | servo holds out at vdd/2, is then frozen, and an AC analysis at 1 Hz drives inp and inn in antiphase |
 | `cmrr` | `cmrr_db` twice | servo offset at every 50 mV from 0.9 V to 1.5 V; 0.6 V over the change across the range, and the worst 50 mV step |
 | `offset` | `offset_mv` | v(inp) - v(inn) at the servo's operating point, with its sign |
-| `delay` | `delay_us` twice, `rise_us`, `fall_us` | inp steps from 100 mV below inn to 10 mV above it and back with 1 ns edges; delay to out crossing vdd/2 |
+| `delay` | `delay_us` twice, `rise_us`, `fall_us` | inp steps from 100 mV below inn to 10 mV above it and back with 1 ns edges; delay to out crossing vdd/2. The project's rows `rise_delay` and `fall_delay` judge each edge under the `delay` row's conditions and share its runs, so the Verilog model can take each edge's worst figure |
 | `psrr` | `psrr_db` | servo offset at vdd and at vdd - 0.1 V |
 | `op` | `mt_margin_mv`, `mtc_margin_mv`, `m6_margin_mv` | the offset bench's servo holds out at vdd/2, and each margin is the device's VDS on the extracted netlist minus the vdss of a bench-only replica of its unit biased at the same VGS, VDS and VSB (`cells/comparator_op.inc`, written by `make views`) |
 | `pulse` | `offset_mv`, `out_edges`, `model_edges` | at tt only: a servo on inp finds the trip point, then inp - inn steps from 10 mV below it to 100 mV above it for 1 us, back, to 10 mV above it and to 100 mV below it for 2 us, with 10 ns edges, each input through 10 kohm. `out_edges` counts the crossings of out through vdd/2. `benches/pulse_model.sh` then replays the same input, less the offset, on `cells/comparator.v` in Icarus (`benches/pulse_model_tb.v`) and prints the model's edges as `model_edges` |
@@ -186,6 +186,7 @@ Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink s
 | `second_stage_bias_halved` | M6 at half its current: an even count halved, an odd count kept with a unit of half the width | `spec:delay` |
 | `tail_cascode_gate_on_ibias` | MTC's gate moved from vcasc to ibias, which puts MT in triode | `spec:mt_margin` |
 | `guard_ring_deleted` | the pair row drawn without its tap ring (a patch of `src/layout/mod.rs`) | `make check-layout`, which must print `guard ring missing around` |
+| `model_inertial_delay` | the Verilog model delays out inertially, with both delays, so it drops every input pulse shorter than a delay (a patch of `cells/comparator.v`) | `spec:model_edges` |
 | `hysteresis_switch_off` | the monitor's switch gate wired to vss, so the switch never turns on (a patch of `cells/monitor.sch`, in `signoff/monitor.toml`) | `spec:hysteresis/schematic` |
 | `ok_pulldown_long` | the second inverter's NMOS drawn 450 um long in place of 0.45 um, so ok falls late on the fast ramp while the slow ramp still reads both thresholds (a patch of `cells/monitor.sch`, in `signoff/monitor.toml`) | `spec:fast_fall/schematic` |
 
