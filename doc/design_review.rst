@@ -101,7 +101,7 @@ Second review
      - Start-up in the ramp benches
      - An ideal ibias source biases the comparator at vdd = 0 and hides its start-up, and a slow bench that takes the first crossing of ok through vdd/2 reads 0 V, where both sit at the start.
      - Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets ibias only once vdd clears the mirror's VSG. The slow bench takes the rising threshold at the first crossing after vdd passes 1 V and the falling one at the first crossing after vdd has peaked, and prints its own edge count. No figure is printed for a crossing that is not found.
-     - Slow bench: ``tests/monitor_benches.rs`` runs ``benches/monitor/slow.sp`` on stand-ins whose ok sits at 0 V with vdd at the start, follows vdd to 0.6 V, or glitches between 0.90 and 0.98 V, and each reads the true thresholds within 1 mV with two edges. A glitch above 1 V counts four edges, and a stand-in that never crosses prints no threshold. On the monitor (``signoff/monitor_ramps.toml``) every sample of 30 at the three CI corners read thresholds near 2.9 V and 3.0 V with two edges. Fast bench: ``tests/monitor_fast.rs`` runs ``benches/monitor/fast.sp`` on stand-ins with a glitch from 0.3 to 0.6 V (two edges), from 0.9 to 1.1 V (three edges) and from 1.02 to 1.1 V (four edges), each with the true delays. On the monitor at the three CI corners (no samples) ok stays under 1 mV while vdd is under 1 V, the bench counts two edges, and the rise reads 0.68 to 0.98 us, set by the ibias node charging through the bench's mirror, against 10 us.
+     - Slow bench: ``tests/monitor_benches.rs`` runs ``benches/monitor/slow.sp`` on stand-ins whose ok sits at 0 V with vdd at the start, follows vdd to 0.6 V, or glitches between 0.90 and 0.98 V, and each reads the true thresholds within 1 mV with two edges. A glitch above 1 V counts four edges, and a stand-in that never crosses prints no threshold. On the monitor (``signoff/monitor_ramps.toml``) every sample of 30 at the three CI corners read thresholds near 2.9 V and 3.0 V with two edges. Fast bench: ``tests/monitor_fast.rs`` runs ``benches/monitor/fast.sp`` on stand-ins with a glitch from 0.3 to 0.6 V (two edges), from 0.9 to 1.1 V (three edges) and from 1.02 to 1.1 V (four edges), each with the true delays. On the monitor at the three CI corners (no samples) ok stays under 1 mV while vdd is under 1 V, the bench counts two edges, and with the comparator's schematic netlist the rise reads 0.68 to 0.98 us against 10 us. The rise is set by the start-up of vcasc, not by the ibias node, and with the comparator's extracted netlist in its place the rise fails its limit at tt_3v3_27 and ss_2v7_m40.
    * - 11
      - The monitor's CI gate
      - ``signoff sim`` judges only the rows of the configuration that it reads and ignores ``signoff/pending``, so a configuration that lost its include would gate nothing.

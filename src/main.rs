@@ -238,7 +238,7 @@ fn monitor(command: MonitorCommand) -> Result<(), Error> {
             };
             let mut sizing = monitor_sizer::size(&inputs)?;
 
-            // bound the fast rise by the ibias node's charging
+            // estimate the ibias node's charging time on the fast ramp
             let gate_cap = devices::gate_cap::GateCapFit::load(&gate_cap)?;
             let rise_delays = start_up::read_rise_delays(&comparator_prediction)?;
             let sources = start_up::Sources {

@@ -184,6 +184,14 @@ fn fixture_run_gives_both_documents() {
     let row = table_row(summary, "| Falling threshold within 1%");
     assert_eq!(row[5], "missed on the schematic (stretch)");
 
+    // The fast rise holds only with the comparator's schematic netlist, and both documents say so.
+    let netlist = "with the comparator's schematic netlist. With the comparator's extracted netlist in its place, \
+                   the fast rise fails its limit at tt_3v3_27 and ss_2v7_m40";
+    let row = table_row(summary, "| On the fast ramp, time from vdd rising through 3.00 V");
+    assert_eq!(row[5], format!("met on the schematic, {netlist}"));
+    assert!(section(datasheet, "Fast ramp").contains(&format!("Its figures are {netlist}.")));
+    assert!(section(prediction, "Fast rise").contains("It is no bound on the fast rise"));
+
     // The monitor has no layout, so both area rows give signoff's reason and no figure.
     for (about, status) in [
         ("| Bounding box of the laid-out monitor, comparator included |", "not measured"),

@@ -32,6 +32,10 @@ const NOT_MEASURED: &str = "not measured";
 const NOT_PREDICTED: &str = "not predicted";
 const CAUGHT_BY: &str = "caught by ";
 
+// The monitor's benches run the comparator's schematic netlist, and the fast rise holds only there.
+const FAST_RISE_NETLIST: &str = "with the comparator's schematic netlist. With the comparator's extracted netlist in \
+    its place, the fast rise fails its limit at tt_3v3_27 and ss_2v7_m40";
+
 pub struct Paths {
     pub prediction: PathBuf,
     pub run: PathBuf,
@@ -754,6 +758,14 @@ fn prediction_text(inputs: &Inputs) -> Result<String, Error> {
     // drift and fast rise, one figure a corner
     for (name, heading, subject) in SCALARS {
         let _ = writeln!(text, "\n## {heading}\n");
+        if name == FAST_RISE {
+            let _ = writeln!(
+                text,
+                "The sizer gives the ibias node's charging time on the fast ramp. It is no bound on the fast rise, \
+                 because the start-up of vcasc, which the tail needs, can exceed it. The measured figures are \
+                 {FAST_RISE_NETLIST}.\n"
+            );
+        }
         let (row, source) = inputs.source(name)?;
         let drifts: Vec<&Figure> = prediction.figures.iter().filter(|figure| figure.row == name).collect();
         let mut notes = String::new();
@@ -981,7 +993,11 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
                 let place = place_of(&verdict.text).ok_or_else(|| {
                     Error::file(&run.report, format!("cannot read where {} fell from '{}'", row.name, verdict.text))
                 })?;
-                (significant(*worst, 5), place.to_string(), status_text(row, verdict))
+                let mut status = status_text(row, verdict);
+                if row.name == FAST_RISE {
+                    status = format!("{status}, {FAST_RISE_NETLIST}");
+                }
+                (significant(*worst, 5), place.to_string(), status)
             }
             Source::Missing { reason } => {
                 notes.push_str(&missing_sentence(&format!("The row {}", row.name), reason));
@@ -1081,7 +1097,7 @@ fn datasheet_text(inputs: &Inputs) -> Result<String, Error> {
     let _ = writeln!(text, "\n## Drift\n");
     value_rows(&mut text, inputs, &[DRIFT])?;
     let _ = writeln!(text, "\n## Fast ramp\n");
-    let _ = writeln!(text, "The fast ramp takes the slow ramp's steps at 1 V/us.\n");
+    let _ = writeln!(text, "The fast ramp takes the slow ramp's steps at 1 V/us. Its figures are {FAST_RISE_NETLIST}.\n");
     value_rows(&mut text, inputs, &FAST_ROWS)?;
     let _ = writeln!(text, "\n## Supply current\n");
     value_rows(&mut text, inputs, &[SUPPLY])?;

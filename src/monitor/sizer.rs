@@ -277,7 +277,7 @@ pub struct Prediction {
     pub divider_ua: f64,
     pub switch_ratio: f64,
     pub drift_mv: f64,
-    /// An upper bound on the fast rise from the ibias node's charging; the comparator can decide sooner.
+    /// The ibias node's charging time on the fast ramp, not a bound on the fast rise, which the start-up of vcasc can exceed.
     pub fast_rise_bound_us: Option<f64>,
 }
 
@@ -570,7 +570,7 @@ pub fn prediction_csv(sizing: &Sizing, notice: &str) -> String {
         let _ = writeln!(text, "switch,{corner},ron over r_low,{:.5},ratio", prediction.switch_ratio);
         let _ = writeln!(text, "drift,{corner},-40 C to 125 C,{:.2},mV", prediction.drift_mv);
         if let Some(bound) = prediction.fast_rise_bound_us {
-            let _ = writeln!(text, "fast_rise,{corner},bias start-up bound,{bound:.3},us");
+            let _ = writeln!(text, "fast_rise,{corner},ibias node charging time,{bound:.3},us");
         }
     }
     let _ = writeln!(text, "divider,every resistor corner,largest current,{:.3},uA", sizing.worst_divider_ua);

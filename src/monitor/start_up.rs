@@ -84,8 +84,9 @@ impl StartUp {
 // ibias node, because the diode takes almost nothing until the node nears its settled voltage. The comparator
 // then decides within its own rise delay. A bias that settles before vdd passes the target leaves the delay alone.
 //
-// Note that the sum bounds the rise from above. On the locked ramp the input pair can pull o1 down on the charge of
-// the floating tail long before the bias has settled, so the measured rise can be far shorter.
+// The sum is no bound on the rise. The tail carries almost nothing until vcasc is up, and MPC charges vcasc at
+// ibias/8, which can take longer than the ibias node. On the locked ramp the input pair can also pull o1 down on the
+// charge of the floating tail long before the bias has settled, so the measured rise can be far shorter too.
 pub fn fast_rise_us(start: &StartUp) -> Result<f64, Error> {
     start.check()?;
     Ok((start.settled_us() - start.target_us()).max(0.0) + start.decision_us)

@@ -158,7 +158,7 @@ The monitor drives ok high while vdd is above its threshold. An `rhigh` divider 
 
 ### Sizing the monitor
 
-`make monitor-size` picks the smallest whole counts whose thresholds land on the centres of the two threshold rows at vref (51, 34 and 2 units give 2.90 V and 3.00 V exactly at 1.2 V). The divider's current is budgeted from the supply stretch row with 10% margin, less the comparator's predicted supply scaled to the monitor's ibias, at 3.6 V, 125 C and the bcs resistor corner, where the divider draws most. That sets the unit's resistance. The unit's width is the narrowest of 0.5, 0.75, 1, 1.5, 2, 3, 4 and 6 um whose threshold spread (the comparator's predicted offset sigma times the tap ratio, with the divider's mismatch from the fitted `rhigh` coefficient, three sigma) fits within 90% of the falling-threshold stretch band, less the shift of the comparator's mean offset. The switch is the narrowest device at L = 0.45 um that moves the rising threshold by at most 1 mV at every MOS corner, resistor corner and temperature, with its gate at 3.0 V. The drift is predicted as the tap ratio times the spread of the comparator's predicted mean offset over -40, 27 and 125 C, because the divider's matched units keep its ratio at every temperature. The fast rise is bounded by the time that the bench's mirror takes to charge the gates on the ibias node (their area from the comparator's design value, their capacitance per area fitted into `fit/gate_cap.csv`) to the comparator's settled bias. The comparator decides well before its bias settles, so that bound is six to eight times the measured rise and sizes nothing. The second inverter drives the 1 pF load through vdd/2 within 1% of the fast-ramp rows, and the first inverter, which drives two gates only, is drawn at the least width.
+`make monitor-size` picks the smallest whole counts whose thresholds land on the centres of the two threshold rows at vref (51, 34 and 2 units give 2.90 V and 3.00 V exactly at 1.2 V). The divider's current is budgeted from the supply stretch row with 10% margin, less the comparator's predicted supply scaled to the monitor's ibias, at 3.6 V, 125 C and the bcs resistor corner, where the divider draws most. That sets the unit's resistance. The unit's width is the narrowest of 0.5, 0.75, 1, 1.5, 2, 3, 4 and 6 um whose threshold spread (the comparator's predicted offset sigma times the tap ratio, with the divider's mismatch from the fitted `rhigh` coefficient, three sigma) fits within 90% of the falling-threshold stretch band, less the shift of the comparator's mean offset. The switch is the narrowest device at L = 0.45 um that moves the rising threshold by at most 1 mV at every MOS corner, resistor corner and temperature, with its gate at 3.0 V. The drift is predicted as the tap ratio times the spread of the comparator's predicted mean offset over -40, 27 and 125 C, because the divider's matched units keep its ratio at every temperature. The sizer also estimates the time that the bench's mirror takes to charge the gates on the ibias node (their area from the comparator's design value, their capacitance per area fitted into `fit/gate_cap.csv`) to the comparator's settled bias. That estimate is no bound on the fast rise, because the start-up of vcasc exceeds it, and it sizes nothing. The second inverter drives the 1 pF load through vdd/2 within 1% of the fast-ramp rows, and the first inverter, which drives two gates only, is drawn at the least width.
 
 The tool writes the schematic `cells/monitor.sch` from the design value with the kit's `rhigh`, `sg13_hv_nmos` and `sg13_hv_pmos` symbols and the comparator's own symbol, and xschem netlists it into `cells/monitor.spice`. The monitor's benches simulate the comparator's schematic netlist `cells/comparator.spice`, which is the netlist that the comparator's LVS compares with its layout and which `.include comparator.spice` in the monitor's netlist pulls in. They do not simulate the comparator's extraction, which is not committed.
 
@@ -171,7 +171,7 @@ The tool writes the schematic `cells/monitor.sch` from the design value with the
 | `monitor/fast` | `rising_us`, `falling_us`, `edges` | vdd rises from 0 V to 3.6 V at 1 V/us, holds 50 us, falls to 2.7 V at 1 V/us and holds 50 us, with a 2 ns step. `rising_us` runs from vdd rising through 3.00 V until ok is above vdd/2, `falling_us` from vdd falling through 2.90 V until ok is below it, each read on the edge that leaves ok where it is at that moment, so an ok that moved early reads a negative time and fails the row. `edges` counts every crossing while vdd is above 1 V, so a start-up glitch shows as a third edge. |
 | `monitor/supply` | `supply_ua` | vdd held at 3.6 V and 125 C with ok high, the current into the monitor's vdd pin plus the ibias current; no figure when ok is under 0.9 vdd |
 
-On the fast ramp ok stays low while vdd is under 1 V at every CI corner (its peak was 0.3 to 0.6 mV in the waveforms read once at each corner, without samples). Until vdd reaches the hv PMOS threshold (about 0.58 V at tt, 0.75 V at ss and 0.33 V at ff) the first inverter is off, okb sits at a few tens of mV set by leakage, and ok is held by its load. Past that point okb follows vdd, the second inverter's NMOS holds ok at 0 V and the switch closes. The comparator's out stays under 50 mV, because the mirror delivers no ibias yet and o1 follows vdd, which keeps the output PMOS off. The ibias node then charges at about 0.07 V/us from the mirror, so the comparator decides only after vdd has reached 3.6 V, and the rise time (0.68 to 0.98 us after vdd passes 3.00 V) is set by this start-up of the bias.
+On the fast ramp ok stays low while vdd is under 1 V at every CI corner (its peak was 0.3 to 0.6 mV in the waveforms read once at each corner, without samples). Until vdd reaches the hv PMOS threshold (about 0.58 V at tt, 0.75 V at ss and 0.33 V at ff) the first inverter is off, okb sits at a few tens of mV set by leakage, and ok is held by its load. Past that point okb follows vdd, the second inverter's NMOS holds ok at 0 V and the switch closes. The comparator's out stays under 50 mV, because the mirror delivers no ibias yet and o1 follows vdd, which keeps the output PMOS off. The ibias node then charges at about 0.07 V/us from the mirror, so the comparator decides only after vdd has reached 3.6 V. The rise is set by the start-up of vcasc, the gate line of the tail cascodes, which MPC charges at ibias/8, because the tail carries almost nothing until vcasc is up. On the comparator's schematic netlist the comparator decides before vcasc is up, and ok rises 0.68 to 0.98 us after vdd passes 3.00 V. With the comparator's extracted netlist in its place the comparator waits for vcasc, and the fast rise fails its limit at tt_3v3_27 and ss_2v7_m40.
 
 Every monitor bench feeds ibias from a PMOS mirror on vdd whose reference sink stops at ground, so the block gets its bias current only once vdd clears the mirror's own VSG. An ideal source would bias the comparator at vdd = 0 and hide its start-up. The supply bench leaves the mirror's reference branch out of `supply_ua`.
 
