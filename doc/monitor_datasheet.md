@@ -20,7 +20,7 @@ The pins are listed in the order of the netlist and of the xschem symbol `cells/
 
 ## Sign-off run
 
-The figures come from one run of signoff on the monitor's schematic netlist. The table gives its verdict, the checks it left out and the rows it measured. The datasheet was written on commit 6dbaaa6 with a clean tree.
+The figures come from one run of signoff on the monitor's schematic netlist. The table gives its verdict, the checks it left out and the rows it measured. The datasheet was written on commit 2187dde with a clean tree.
 
 | Run | Folder | signoff | Verdict | Checks left out | Rows measured |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure and verdict in this table is signoff's own. The figure is the worst
 | Rising minus falling threshold, every mismatch sample, on the slow ramp | at least 60, at most 140 | 108.79 | mV | ss_2v7_m40 sample 27 | met on the schematic |
 | Falling threshold's greatest minus least value from -40 C to 125 C | at most 20 | 1.0026 | mV | ff_3v6_125 | met on the schematic |
 | On the fast ramp, time from vdd falling through 2.90 V until ok is below the instantaneous vdd/2 | at most 5 | 0.66955 | us | ss_2v7_m40 | met on the schematic |
-| On the fast ramp, time from vdd rising through 3.00 V until ok is above the instantaneous vdd/2 | at most 10 | 0.98125 | us | tt_3v3_27 | met on the schematic |
+| On the fast ramp, time from vdd rising through 3.00 V until ok is above the instantaneous vdd/2 | at most 10 | 0.98125 | us | tt_3v3_27 | met on the schematic, with the comparator's schematic netlist. With the comparator's extracted netlist in its place, the fast rise fails its limit at tt_3v3_27 and ss_2v7_m40 |
 | On the fast ramp, crossings of ok through the instantaneous vdd/2 while vdd is above 1 V | at least 2, at most 2 | 2.0000 | edges | tt_3v3_27 | met on the schematic |
 | Supply current at 3.6 V and 125 C with ok high, ibias and divider included | at most 8 | 4.5467 | uA | ff_3v6_125 temp=125 vdd=3.6 | met on the schematic |
 | Falling threshold within 1%, mean and 3 sigma, stretch | at least 2.871, at most 2.929 | 2.8707 | V | ss_2v7_m40, 3sigma of 30 samples | missed on the schematic (stretch) |
@@ -92,7 +92,7 @@ The hysteresis is the rising minus the falling threshold of one sample, and ever
 
 ## Fast ramp
 
-The fast ramp takes the slow ramp's steps at 1 V/us.
+The fast ramp takes the slow ramp's steps at 1 V/us. Its figures are with the comparator's schematic netlist. With the comparator's extracted netlist in its place, the fast rise fails its limit at tt_3v3_27 and ss_2v7_m40.
 
 | Parameter | Corner | Condition | Value | Unit | Limit |
 |---|---|---|---|---|---|
