@@ -1,14 +1,14 @@
 // Pulse replay of the Verilog model
 
 use std::fs;
-use std::os::unix::fs::symlink;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod common;
+use common::{fixture_model, inertial_copy, tool_folder, with_delays};
+
 const SCRIPT: &str = "benches/pulse_model.sh";
 const INPUT: &str = "tests/cases/pulse_model_input.txt";
-const FIXTURE_RISE: &str = "1605.57";
-const FIXTURE_FALL: &str = "4191.38";
 
 struct Outcome {
     passed: bool,
@@ -25,28 +25,8 @@ fn scratch(name: &str) -> PathBuf {
 
 // Write the model from the fixture run, with the given delays
 fn model(folder: &Path, rise: &str, fall: &str) -> PathBuf {
-    let generated = folder.join("generated.v");
-    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
-        .arg("report")
-        .args(["--prediction", "tests/fixtures/comparator_run/prediction.csv"])
-        .args(["--values", "tests/fixtures/comparator_run/built/signoff/comparator/spec/values.csv"])
-        .args(["--run", "tests/fixtures/comparator_run/built/signoff/comparator/report.json"])
-        .args(["--pending", "tests/cases/report_pending_delay_ss"])
-        .args(["--out".as_ref(), folder.join("prediction.md").as_os_str()])
-        .args(["--datasheet".as_ref(), folder.join("datasheet.md").as_os_str()])
-        .args(["--verilog".as_ref(), generated.as_os_str()])
-        .output()
-        .expect("the jolly-pair binary runs");
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    let text = fs::read_to_string(&generated).unwrap();
-    let changed = text
-        .replace(&format!("RISE_NS = {FIXTURE_RISE};"), &format!("RISE_NS = {rise};"))
-        .replace(&format!("FALL_NS = {FIXTURE_FALL};"), &format!("FALL_NS = {fall};"));
-    assert_ne!(changed, text, "the model holds the fixture's delay");
-    let path = folder.join("comparator.v");
-    fs::write(&path, changed).unwrap();
-    println!("wrote {} with a rise of {rise} ns and a fall of {fall} ns", path.display());
-    path
+    let generated = fixture_model(folder);
+    with_delays(&generated, &folder.join("delayed.v"), rise, fall)
 }
 
 // Run the replay in a run folder that holds the given input
@@ -107,15 +87,7 @@ fn model_passes_both_pulses() {
 fn inertial_model_drops_both_pulses() {
     let folder = scratch("inertial");
     let transport = model(&folder, "1000", "3000");
-    let inertial = folder.join("inertial.v");
-    let status = Command::new("patch")
-        .args(["-s", "-o"])
-        .arg(&inertial)
-        .arg(&transport)
-        .arg("tests/faults/model_inertial_delay.patch")
-        .status()
-        .expect("patch runs");
-    assert!(status.success(), "the fault patch applies to the generated model");
+    let inertial = inertial_copy(&transport, &folder.join("inertial.v"));
     let outcome = replay(&folder, &inertial, Some(&input()), None);
     assert!(outcome.passed, "{}", outcome.stderr);
     assert!(outcome.stdout.contains("pulse_model_tb: out is 1 at 11000.000 ns of the replay"));
@@ -174,14 +146,7 @@ fn missing_iverilog_fails() {
     let model = model(&folder, "1000", "3000");
 
     // Make PATH a folder of links to every tool the script needs but Icarus, because Icarus may share a folder with them.
-    let bin = folder.join("bin");
-    fs::create_dir_all(&bin).unwrap();
-    for tool in ["bash", "dirname", "cat", "grep"] {
-        let found = Command::new("which").arg(tool).output().unwrap();
-        let target = String::from_utf8_lossy(&found.stdout).trim().to_string();
-        assert!(!target.is_empty(), "{tool} is on PATH");
-        symlink(&target, bin.join(tool)).unwrap();
-    }
+    let bin = tool_folder(&folder, &["bash", "dirname", "cat", "grep"]);
     let outcome = replay(&folder, &model, Some(&input()), Some(&bin));
     assert!(!outcome.passed);
     assert!(outcome.stderr.contains("iverilog is not on PATH"));

@@ -2,16 +2,14 @@
 
 use std::fs;
 use std::io::ErrorKind;
-use std::os::unix::fs::symlink;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-const VALUES: &str = "tests/fixtures/comparator_run/built/signoff/comparator/spec/values.csv";
-const SCRIPT: &str = "scripts/verilog_test.sh";
+mod common;
+use common::{fixture_model, inertial_copy, tool_folder, with_delays, FIXTURE_FALL as FALL, FIXTURE_RISE as RISE};
 
-// the fixture run's worst delay of each edge, in ns
-const RISE: &str = "1605.57";
-const FALL: &str = "4191.38";
+const VALUES: &str = common::FIXTURE_VALUES;
+const SCRIPT: &str = "scripts/verilog_test.sh";
 
 // A delay as the script prints it
 fn printed(delay: &str) -> String {
@@ -31,22 +29,8 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-// Write the model from the fixture run
 fn generate(folder: &Path) -> PathBuf {
-    let model = folder.join("comparator.v");
-    let output = Command::new(env!("CARGO_BIN_EXE_jolly-pair"))
-        .arg("report")
-        .args(["--prediction", "tests/fixtures/comparator_run/prediction.csv", "--values", VALUES])
-        .args(["--run", "tests/fixtures/comparator_run/built/signoff/comparator/report.json"])
-        .args(["--pending", "tests/cases/report_pending_delay_ss"])
-        .args(["--out".as_ref(), folder.join("prediction.md").as_os_str()])
-        .args(["--datasheet".as_ref(), folder.join("datasheet.md").as_os_str()])
-        .args(["--verilog".as_ref(), model.as_os_str()])
-        .output()
-        .expect("the jolly-pair binary runs");
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    println!("generated {}", model.display());
-    model
+    fixture_model(folder)
 }
 
 fn run_test(model: &Path, expected: &[&str], path: Option<&Path>) -> Outcome {
@@ -69,14 +53,7 @@ fn run_test(model: &Path, expected: &[&str], path: Option<&Path>) -> Outcome {
 
 // Write a copy of the model with other delays
 fn variant(model: &Path, folder: &Path, name: &str, rise: &str, fall: &str) -> PathBuf {
-    let text = fs::read_to_string(model).unwrap();
-    let changed = text
-        .replace(&format!("RISE_NS = {RISE};"), &format!("RISE_NS = {rise};"))
-        .replace(&format!("FALL_NS = {FALL};"), &format!("FALL_NS = {fall};"));
-    assert_ne!(changed, text, "the model holds the fixture's delays");
-    let path = folder.join(format!("{name}.v"));
-    fs::write(&path, changed).unwrap();
-    path
+    with_delays(model, &folder.join(format!("{name}.v")), rise, fall)
 }
 
 #[test]
@@ -129,15 +106,8 @@ fn delay_off_by_two_is_caught() {
 fn inertial_model_fails_the_pulse_checks() {
     let folder = scratch("inertial");
     let model = generate(&folder);
-    let status = Command::new("patch")
-        .args(["-s", "-o"])
-        .arg(folder.join("inertial.v"))
-        .arg(&model)
-        .arg("tests/faults/model_inertial_delay.patch")
-        .status()
-        .expect("patch runs");
-    assert!(status.success(), "the fault patch applies to the generated model");
-    let outcome = run_test(&folder.join("inertial.v"), &[VALUES], None);
+    let inertial = inertial_copy(&model, &folder.join("inertial.v"));
+    let outcome = run_test(&inertial, &[VALUES], None);
     assert!(!outcome.passed);
     assert!(outcome.stdout.contains("FAIL: just after the leading edge"));
 }
@@ -160,14 +130,7 @@ fn missing_iverilog_fails() {
     let model = generate(&folder);
 
     // Make PATH a folder of links to every tool the script needs but Icarus, because Icarus may share a folder such as /usr/bin with them.
-    let bin = folder.join("bin");
-    fs::create_dir_all(&bin).unwrap();
-    for tool in ["bash", "dirname", "awk", "mktemp", "rm", "grep", "tee"] {
-        let found = Command::new("which").arg(tool).output().unwrap();
-        let target = String::from_utf8_lossy(&found.stdout).trim().to_string();
-        assert!(!target.is_empty(), "{tool} is on PATH");
-        symlink(&target, bin.join(tool)).unwrap();
-    }
+    let bin = tool_folder(&folder, &["bash", "dirname", "awk", "mktemp", "rm", "grep", "tee"]);
     let outcome = run_test(&model, &[VALUES], Some(&bin));
     assert!(!outcome.passed);
     assert!(outcome.stderr.contains("iverilog is not on PATH"));
