@@ -56,7 +56,7 @@ LVS belongs to `signoff`: Magic extracts the flattened GDS and Netgen compares i
 | `cells/comparator.v` | the behavioural Verilog model, written by `make report`: each edge of out follows inp - inn after the worst measured delay of that edge, as a transport delay, so that every input pulse reaches out |
 | `cells/comparator_op.inc` | the replicas of MT, MTC and M6 that the `op` bench biases, written by `make views` |
 | `lef/comparator.lef` | the LEF view, written by `make views` and compared with the rebuilt one by `signoff`; the writer drops the semicolon that lef21 3.0.0-pre.2 puts after `MACRO comparator`, which OpenROAD refuses |
-| `benches/` | ngspice testbenches that `signoff` runs on the comparator's extracted netlist |
+| `benches/` | ngspice testbenches that `signoff` runs on the comparator's extracted netlist, and the pulse bench's post script `pulse_model.sh` with its Icarus testbench `pulse_model_tb.v`, which replay the bench's input on the Verilog model |
 | `benches/monitor/` | the monitor's testbenches, run on its schematic netlist |
 | `tests/faults/` | the planted faults, each a patch that a fault run applies to a copy: of the comparator's design value, of its layout source, or of the monitor's schematic |
 | `fit/` | the fitted device summary and pair mismatch coefficients, the `rhigh` sheet resistance and mismatch, and the switch's on-resistance, written by `make fit` |
