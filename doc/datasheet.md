@@ -19,7 +19,7 @@ The ports are listed in the order of the netlist and the Verilog model.
 
 ## Sign-off run
 
-Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is PASS, so every check passed and the block is signed off. It read the netlist `cells/comparator.spice` with the SHA-256 `ad54617983bb52beae2c4113cbcc5effab2c6b12a6267b31f8eff4ba96c56dee`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit c36cb21 with uncommitted changes in the tree.
+Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is PASS, so every check passed and the block is signed off. It read the netlist `cells/comparator.spice` with the SHA-256 `ad54617983bb52beae2c4113cbcc5effab2c6b12a6267b31f8eff4ba96c56dee`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit 4f7602c with a clean tree.
 
 ## Corners
 
@@ -58,14 +58,23 @@ These figures come from the same run.
 
 ## Behavioural model
 
-`cells/comparator.v` is a behavioural model for digital simulation, written from the same run. It has the ports of the netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, section 6.7.1), and a variable port can be driven from one place only. You can compile the model with `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a real-number model of the divider and the reference. Verilator warns that it uses one delay for both edges (RISEFALLDLY), which changes nothing here because both edges have the same delay. The output out follows the sign of inp - inn after the delay below. It is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an input is NaN, and it is x one delay after the inputs become equal. Because the delay is inertial, an input pulse shorter than the delay never reaches out, and after a power loss longer than the delay out stays x for one delay once power returns.
+`cells/comparator.v` is a behavioural model for digital simulation, written from the same run. It has the ports of the netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, section 6.7.1), and a variable port can be driven from one place only. You can compile the model with `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a real-number model of the divider and the reference.
+
+The output out follows the sign of inp - inn. Each change reaches out after the delay of the edge that it makes, taken from the table below, and no change is dropped, however short the input pulse (a transport delay). Out therefore passes every input pulse, and neither edge is faster than the worst delay that the run measured for it. A positive pulse comes out longer than it went in by the difference of the two delays, and a negative pulse comes out shorter by it. A negative pulse shorter than the difference would come out after its own end, so its second edge is held 1 ns after its first, and out gives a pulse 1 ns wide one falling delay after the pulse began. Out is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an input is NaN, and after such a loss it stays x until the delay of its new level has passed with all four good again. It is x the shorter of the two delays after the inputs become equal. The model switches off Verilator's ZERODLY warning around its one delay, which varies and is zero on a power loss.
 
 | Edge of out | Delay (ns) | Taken from |
 |---|---|---|
-| rising | 4191.38 | worst delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
-| falling | 4191.38 | worst delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
+| rising | 1605.55 | worst rise_delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=1.5 |
+| falling | 4191.38 | worst fall_delay, ff_3v6_125 cload=1e-12 ibias=1.5e-07 vcm=0.9 |
 
-Both edges take the worst delay of the run, because signoff gives one figure for the worse edge. Neither edge of the model is therefore faster than any delay that the run measured.
+The rows rise_delay and fall_delay are the project's own. They judge each edge of the delay bench under the delay row's conditions, and the worse of the two is the delay row's figure.
+
+The pulse bench of the same run feeds one input to the extracted circuit and replays it on the model in Icarus. Its inp - inn steps from 10 mV below the circuit's trip point to 100 mV above it for 1 us, back, to 10 mV above it, and to 100 mV below it for 2 us, with 10 ns edges.
+
+| Row | Figure | Limit | Value | Where | Status |
+|---|---|---|---|---|---|
+| pulse_edges | crossings of out through vdd/2 in the extracted circuit | at least 5, at most 5 | 5 | tt_3v3_27 | met |
+| model_edges | edges of out in the model, replayed in Icarus | at least 5, at most 5 | 5 | tt_3v3_27 | met |
 
 ## Run inputs
 
@@ -77,6 +86,7 @@ Both edges take the worst delay of the run, because signoff gives one figure for
 | `benches/offset.sp` | `f390979f421a9af020e1f429a2399324b9ed30e4c06c58e1a29501465d8bec37` |
 | `benches/op.sp` | `877358bdd62d1603cdb29ac007a4faf543c8c19e13804b3e8d8894a646d9a36e` |
 | `benches/psrr.sp` | `ff1f678a323b5eb250f2825a0fde262e8648c3d3fb23dfbd49ad60a2e3ead44d` |
+| `benches/pulse.sp` | `902ce71e9252b0822e0c5118310e4f173c8617118b5a4cac8ef90108952f1e7e` |
 | `benches/supply.sp` | `31f66303444673ea9c963bfe388e832f186713d82b87271f250c9447e6694828` |
 | `build/gds/comparator.gds` | `fce5424bae7f901a221ffce3d47b5852c48f1aad726be7bb37ef23febd783fd5` |
 | `build/lef/comparator.lef` | `551164225e7963f330e00ee6ff2047244e6d586da50631dd63b3a1dd534dff26` |
@@ -85,6 +95,7 @@ Both edges take the worst delay of the run, because signoff gives one figure for
 | `lef/comparator.lef` | `551164225e7963f330e00ee6ff2047244e6d586da50631dd63b3a1dd534dff26` |
 | `tests/faults/guard_ring_deleted.patch` | `f06fc8da500ae3f9c1a56885ac5f22a1f2af1a35fbbbf9ea8d388f1a9fed19ec` |
 | `tests/faults/load_pmos_narrow.patch` | `09b01fb6c17bb1f103e3901df1cd15480287b4e7a236df3e5dd7e0da4b6581de` |
+| `tests/faults/model_inertial_delay.patch` | `91d1d84c133e9b4144d9938582cbff70e8675de5f4268ebee63625de4afcaef8` |
 | `tests/faults/second_stage_bias_halved.patch` | `565843353af5f608a48cc2dcdb0035daa72ada8d7d848158b72cd23e5d428f58` |
 | `tests/faults/tail_cascode_gate_on_ibias.patch` | `89425df3f75d26c7a568ed7a61f06f7f61234122b82da427a3599ac2d0465d83` |
 | `tests/faults/tail_cascode_removed.patch` | `38793413030e3aebb4ce6154fc246d9a931cfd9fda6a75aab0b13228f2ffe703` |
