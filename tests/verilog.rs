@@ -211,7 +211,7 @@ struct Lint {
 // Lint the model in Verilator
 fn lint(model: &Path, path: Option<&Path>) -> Lint {
     let mut command = Command::new("verilator");
-    command.args(["--lint-only", "--timing", "-Wno-fatal"]).arg(model).current_dir(model.parent().unwrap());
+    command.args(["--lint-only", "--timing", "--sched-zero-delay", "-Wno-fatal"]).arg(model).current_dir(model.parent().unwrap());
     if let Some(path) = path {
         command.env("PATH", path);
     }
@@ -276,19 +276,22 @@ fn wire_real_port_is_refused() {
     }
 }
 
-// The model switches ZERODLY off around its one variable delay, and nowhere else.
+// The model's one delay varies and is zero on a power loss, which Verilator accepts with --sched-zero-delay only.
 #[test]
-fn zero_delay_warning_shows_without_the_waiver() {
+fn zero_delay_warning_shows_without_the_schedule_option() {
     let folder = scratch("lint_zero_delay");
     let model = generate(&folder);
-    let text = fs::read_to_string(&model).unwrap();
-    assert_eq!(text.matches("lint_off").count(), 1, "the model switches off one warning");
-    let changed: String = text.lines().filter(|line| !line.contains("verilator lint_")).map(|line| format!("{line}\n")).collect();
-    let unwaived = folder.join("unwaived.v");
-    fs::write(&unwaived, changed).unwrap();
-    let outcome = lint(&unwaived, None);
-    assert!(!outcome.passed);
-    assert_eq!((outcome.errors, outcome.warnings), (0, vec!["ZERODLY".to_string()]));
+    let output = Command::new("verilator")
+        .args(["--lint-only", "--timing", "-Wno-fatal"])
+        .arg(&model)
+        .current_dir(&folder)
+        .output()
+        .expect("verilator runs");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprint!("{stderr}");
+    let warnings: Vec<&str> = stderr.lines().filter(|line| line.starts_with("%Warning")).collect();
+    assert_eq!(warnings.len(), 1, "{warnings:?}");
+    assert!(warnings[0].starts_with("%Warning-ZERODLY"), "{warnings:?}");
 }
 
 #[test]

@@ -401,10 +401,8 @@ pub fn verilog(run: &RunRecord, run_path: &Path, delays: &EdgeDelays) -> Result<
         "            at = due + LEAST_WIDTH_NS;".into(),
         "        due = at;".into(),
         String::new(),
-        "        // This delay varies, so Verilator cannot prove it non-zero. Zero is meant on a power loss.".into(),
-        "        /* verilator lint_off ZERODLY */".into(),
+        "        // This delay varies and is zero on a power loss, so Verilator needs --sched-zero-delay.".into(),
         "        delayed <= #(at - $realtime) decided;".into(),
-        "        /* verilator lint_on ZERODLY */".into(),
         "    end".into(),
         "    assign out = ready ? delayed : 1'bx;".into(),
         "endmodule".into(),
@@ -585,7 +583,7 @@ pub fn datasheet(
          netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are \
          variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, \
          section 6.7.1), and a variable port can be driven from one place only. You can compile the model with \
-         `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a \
+         `iverilog -g2012` and lint it with `verilator --lint-only --timing --sched-zero-delay`, and drive the inputs from a \
          real-number model of the divider and the reference.\n",
         paths.verilog.display()
     );
@@ -605,8 +603,8 @@ pub fn datasheet(
          {LEAST_WIDTH_NS} ns wide one {slower} delay after the pulse began. Out is x at once while vdd is not 1, vss \
          is not 0, ibias is not 1 or an input is NaN, and after such a loss it stays x until the delay of its new \
          level has passed with all four good again. It is x the shorter of the two delays after the inputs become \
-         equal. The model switches off Verilator's ZERODLY warning around its one delay, which varies and is zero \
-         on a power loss.\n"
+         equal. Verilator needs --sched-zero-delay, because the model's one delay varies and is zero on a power \
+         loss. Without it Verilator warns ZERODLY.\n"
     );
     let _ = writeln!(text, "| Edge of out | Delay (ns) | Taken from |");
     let _ = writeln!(text, "|---|---|---|");
