@@ -42,10 +42,8 @@ module comparator (vdd, vss, inp, inn, ibias, out);
             at = due + LEAST_WIDTH_NS;
         due = at;
 
-        // This delay varies, so Verilator cannot prove it non-zero. Zero is meant on a power loss.
-        /* verilator lint_off ZERODLY */
+        // This delay varies and is zero on a power loss, so Verilator needs --sched-zero-delay.
         delayed <= #(at - $realtime) decided;
-        /* verilator lint_on ZERODLY */
     end
     assign out = ready ? delayed : 1'bx;
 endmodule

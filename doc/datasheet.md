@@ -19,7 +19,7 @@ The ports are listed in the order of the netlist and the Verilog model.
 
 ## Sign-off run
 
-Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is PASS, so every check passed and the block is signed off. It read the netlist `cells/comparator.spice` with the SHA-256 `ad54617983bb52beae2c4113cbcc5effab2c6b12a6267b31f8eff4ba96c56dee`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit 4f7602c with a clean tree.
+Every figure in this datasheet comes from one run of `signoff run signoff/comparator.toml` (signoff 1.6c), whose results are in `build/signoff/comparator`. Its verdict is PASS, so every check passed and the block is signed off. It read the netlist `cells/comparator.spice` with the SHA-256 `ad54617983bb52beae2c4113cbcc5effab2c6b12a6267b31f8eff4ba96c56dee`, and every input it read is listed under Run inputs. The datasheet was written from that run on commit 011c527 with a clean tree.
 
 ## Corners
 
@@ -58,9 +58,9 @@ These figures come from the same run.
 
 ## Behavioural model
 
-`cells/comparator.v` is a behavioural model for digital simulation, written from the same run. It has the ports of the netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, section 6.7.1), and a variable port can be driven from one place only. You can compile the model with `iverilog -g2012` and lint it with `verilator --lint-only --timing`, and drive the inputs from a real-number model of the divider and the reference.
+`cells/comparator.v` is a behavioural model for digital simulation, written from the same run. It has the ports of the netlist in the same order. The inputs inp and inn are input ports of type real that carry volts. They are variables rather than nets, because a wire cannot carry a real in SystemVerilog (IEEE Std 1800, section 6.7.1), and a variable port can be driven from one place only. You can compile the model with `iverilog -g2012` and lint it with `verilator --lint-only --timing --sched-zero-delay`, and drive the inputs from a real-number model of the divider and the reference.
 
-The output out follows the sign of inp - inn. Each change reaches out after the delay of the edge that it makes, taken from the table below, and no change is dropped, however short the input pulse (a transport delay). Out therefore passes every input pulse, and neither edge is faster than the worst delay that the run measured for it. A positive pulse comes out longer than it went in by the difference of the two delays, and a negative pulse comes out shorter by it. A negative pulse shorter than the difference would come out after its own end, so its second edge is held 1 ns after its first, and out gives a pulse 1 ns wide one falling delay after the pulse began. Out is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an input is NaN, and after such a loss it stays x until the delay of its new level has passed with all four good again. It is x the shorter of the two delays after the inputs become equal. The model switches off Verilator's ZERODLY warning around its one delay, which varies and is zero on a power loss.
+The output out follows the sign of inp - inn. Each change reaches out after the delay of the edge that it makes, taken from the table below, and no change is dropped, however short the input pulse (a transport delay). Out therefore passes every input pulse, and neither edge is faster than the worst delay that the run measured for it. A positive pulse comes out longer than it went in by the difference of the two delays, and a negative pulse comes out shorter by it. A negative pulse shorter than the difference would come out after its own end, so its second edge is held 1 ns after its first, and out gives a pulse 1 ns wide one falling delay after the pulse began. Out is x at once while vdd is not 1, vss is not 0, ibias is not 1 or an input is NaN, and after such a loss it stays x until the delay of its new level has passed with all four good again. It is x the shorter of the two delays after the inputs become equal. Verilator needs --sched-zero-delay, because the model's one delay varies and is zero on a power loss. Without it Verilator warns ZERODLY.
 
 | Edge of out | Delay (ns) | Taken from |
 |---|---|---|
