@@ -109,8 +109,12 @@ fn unsettled_servo_prints_no_figure() {
         "bout out vss v = v(vdd) / 5 + 0 * v(error)",
     );
     assert!(stuck.contains("v(vdd) / 5"));
-    for bench in ["gain", "offset", "cmrr", "psrr"] {
-        let figure = format!("{bench}_{}", if bench == "offset" { "mv" } else { "db" });
+    for bench in ["gain", "offset", "cmrr", "psrr", "pulse"] {
+        let figure = match bench {
+            "offset" => "offset_mv".to_string(),
+            "pulse" => "out_edges".to_string(),
+            _ => format!("{bench}_db"),
+        };
         let error = run_bench(bench, &format!("stuck_{bench}"), &stuck, 3.3, 1.2, &[&figure]).expect_err(bench);
         println!("{bench}: {error}");
     }
@@ -149,6 +153,57 @@ fn delay_bench_times_both_edges() {
     assert!(near(fall, fall_hand, 0.02 * fall_hand));
     assert!(!near(rise, fall_hand, 0.02 * fall_hand) && !near(fall, rise_hand, 0.02 * rise_hand), "swapped edges fail");
     assert_eq!(outcome.values["delay_us"], vec![rise, fall], "the row sees both edges");
+}
+
+fn lagging(offset_mv: f64, lag_ohm: f64) -> String {
+    fs::read_to_string("tests/cases/lagging_comparator.spice")
+        .unwrap()
+        .replace("VOS", &format!("{:e}", offset_mv * 1e-3))
+        .replace("RLAG", &format!("{lag_ohm:e}"))
+}
+
+#[test]
+fn pulse_bench_times_a_known_lag() {
+    // 1 Mohm into 1 pF lags out by 1 us. The input crosses its trip point 1.008182 us apart on the positive pulse and
+    // 2.008182 us apart on the negative one, because each 10 ns edge crosses at its own fraction of 110 mV.
+    let cell = lagging(1.234, 1e6);
+    let expect = ["offset_mv", "out_edges", "high_start_us", "high_end_us", "low_start_us", "low_end_us"];
+    let outcome = run_bench("pulse", "pulse_lag_1us", &cell, 3.3, 1.2, &expect).unwrap();
+    let offset = outcome.value("offset_mv").unwrap();
+    println!("offset 1.234 mV reads {offset:.5} mV");
+    assert!(near(offset, 1.234, 0.010));
+    assert_eq!(outcome.value("out_edges").unwrap(), 5.0);
+
+    // Each edge starts from a settled level, or from where the pulse left out, as a fraction of vdd.
+    let settled = 2f64.ln();
+    let after_high = 1.0 - (-1.008182f64).exp();
+    let after_low = (-2.008182f64).exp();
+    for (figure, hand) in [
+        ("high_start_us", settled),
+        ("high_end_us", (after_high / 0.5).ln()),
+        ("low_start_us", settled),
+        ("low_end_us", ((1.0 - after_low) / 0.5).ln()),
+    ] {
+        let measured = outcome.value(figure).unwrap();
+        println!("{figure} {measured:.4} us against {hand:.4} us");
+        assert!(near(measured, hand, 0.02 * hand), "{figure}");
+    }
+
+    // The written input is inp - inn less the offset, as the model sees it.
+    let input = fs::read_to_string(outcome.folder.join("pulse_input.txt")).unwrap();
+    let drives: Vec<f64> = input.lines().map(|line| line.split_whitespace().nth(1).unwrap().parse().unwrap()).collect();
+    let (least, greatest) = drives.iter().fold((f64::MAX, f64::MIN), |(low, high), value| (low.min(*value), high.max(*value)));
+    println!("input from {:.6} V to {greatest:.6} V, first {:.6} V", least, drives[0]);
+    assert!(near(drives[0], -0.01, 1e-5) && near(least, -0.1, 1e-5) && near(greatest, 0.1, 1e-5));
+}
+
+#[test]
+fn pulse_bench_counts_a_swallowed_pulse() {
+    // With a 3 us lag the 1 us pulse leaves out at 28% of vdd, so out gives only the step and the 2 us pulse.
+    let outcome = run_bench("pulse", "pulse_lag_3us", &lagging(0.0, 3e6), 3.3, 1.2, &["out_edges"]).unwrap();
+    assert_eq!(outcome.value("out_edges").unwrap(), 3.0);
+    assert!(outcome.value("high_start_us").is_err(), "no edge is timed when one is missing");
+    assert!(outcome.folder.join("pulse_input.txt").exists(), "the model still gets its input");
 }
 
 // The output is linear around vdd/2, so the servo settles in one step, and sources set the inner nets.

@@ -129,7 +129,7 @@ Every bench is a plain ngspice deck that `signoff` runs on the extracted netlist
 | `delay` | `delay_us` twice, `rise_us`, `fall_us` | inp steps from 100 mV below inn to 10 mV above it and back with 1 ns edges; delay to out crossing vdd/2. The project's rows `rise_delay` and `fall_delay` judge each edge under the `delay` row's conditions and share its runs, so the Verilog model can take each edge's worst figure |
 | `psrr` | `psrr_db` | servo offset at vdd and at vdd - 0.1 V |
 | `op` | `mt_margin_mv`, `mtc_margin_mv`, `m6_margin_mv` | the offset bench's servo holds out at vdd/2, and each margin is the device's VDS on the extracted netlist minus the vdss of a bench-only replica of its unit biased at the same VGS, VDS and VSB (`cells/comparator_op.inc`, written by `make views`) |
-| `pulse` | `offset_mv`, `out_edges`, `model_edges` | at tt only: a servo on inp finds the trip point, then inp - inn steps from 10 mV below it to 100 mV above it for 1 us, back, to 10 mV above it and to 100 mV below it for 2 us, with 10 ns edges, each input through 10 kohm. `out_edges` counts the crossings of out through vdd/2. `benches/pulse_model.sh` then replays the same input, less the offset, on `cells/comparator.v` in Icarus (`benches/pulse_model_tb.v`) and prints the model's edges as `model_edges` |
+| `pulse` | `offset_mv`, `out_edges`, `model_edges`, and with all five edges `high_start_us`, `high_end_us`, `low_start_us`, `low_end_us` | at tt only: a servo on inp finds the trip point (no figure unless out settles within 1 mV of vdd/2), then inp - inn steps from 10 mV below it to 100 mV above it for 1 us, back, to 10 mV above it and to 100 mV below it for 2 us, with 10 ns edges, each input through 10 kohm. `out_edges` counts the crossings of out through vdd/2, and each timed edge runs from the input crossing its trip point to out crossing vdd/2. `benches/pulse_model.sh` then replays the same input, less the offset, on `cells/comparator.v` in Icarus (`benches/pulse_model_tb.v`) and prints the model's edges as `model_edges` |
 
 The servo is a bench-only error amplifier that drives inn through a large inductor. Its gain is swept up from 1e-2 to 1e4 in a DC sweep so that each point starts from a converged one, and a servo bench prints its figure only when out is within 1 mV of vdd/2.
 
