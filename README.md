@@ -22,7 +22,7 @@ On a fresh clone `make test` first builds the tool and fits the devices into `bu
 make verilog-test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs the tests, rebuilds the fits, the designs and every view from source and compares them with the committed copies, runs the layout checks, runs the comparator's and the monitor's whole sign-offs at the same time, writes both reports, runs the Verilog test and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs the tests, rebuilds the fits, the designs and every view from source and compares them with the committed copies, runs the layout checks, runs the comparator's and the monitor's whole sign-offs at the same time (the comparator's with `-j` at twice the core count, so that each of its faults gets two run slots, and the monitor's at a lower priority), writes both reports, runs the Verilog test and prints `signoff/pending`.
 
 ## What you need
 
