@@ -10,17 +10,10 @@ use common::{fixture_model, inertial_copy, tool_folder, with_delays};
 const SCRIPT: &str = "benches/pulse_model.sh";
 const INPUT: &str = "tests/cases/pulse_model_input.txt";
 
-struct Outcome {
-    passed: bool,
-    stdout: String,
-    stderr: String,
-}
+type Outcome = common::ScriptOutcome;
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("pulse_model").join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("pulse_model", name)
 }
 
 // Write the model from the fixture run, with the given delays
@@ -38,19 +31,7 @@ fn replay(folder: &Path, model: &Path, input: Option<&str>, path: Option<&Path>)
     }
     let mut command = Command::new(SCRIPT);
     command.arg(model).env("SIGNOFF_DIR", &run);
-    if let Some(path) = path {
-        command.env("PATH", path);
-    }
-    let output = command.output().expect("the script runs");
-    let outcome = Outcome {
-        passed: output.status.success(),
-        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
-        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
-    };
-    println!("{} in {}: exit {}", model.display(), run.display(), if outcome.passed { "zero" } else { "non-zero" });
-    print!("{}", outcome.stdout);
-    eprint!("{}", outcome.stderr);
-    outcome
+    common::run_script(command, &format!("{} in {}", model.display(), run.display()), path)
 }
 
 fn input() -> String {

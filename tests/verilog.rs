@@ -16,17 +16,10 @@ fn printed(delay: &str) -> String {
     format!("{:.3}", delay.parse::<f64>().unwrap())
 }
 
-struct Outcome {
-    passed: bool,
-    stdout: String,
-    stderr: String,
-}
+type Outcome = common::ScriptOutcome;
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("verilog").join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("verilog", name)
 }
 
 fn generate(folder: &Path) -> PathBuf {
@@ -36,19 +29,7 @@ fn generate(folder: &Path) -> PathBuf {
 fn run_test(model: &Path, expected: &[&str], path: Option<&Path>) -> Outcome {
     let mut command = Command::new(SCRIPT);
     command.arg(model).args(expected);
-    if let Some(path) = path {
-        command.env("PATH", path);
-    }
-    let output = command.output().expect("the script runs");
-    let outcome = Outcome {
-        passed: output.status.success(),
-        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
-        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
-    };
-    println!("{} {}: exit {}", model.display(), expected.join(" "), if outcome.passed { "zero" } else { "non-zero" });
-    print!("{}", outcome.stdout);
-    eprint!("{}", outcome.stderr);
-    outcome
+    common::run_script(command, &format!("{} {}", model.display(), expected.join(" ")), path)
 }
 
 // Write a copy of the model with other delays

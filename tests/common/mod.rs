@@ -120,3 +120,35 @@ pub fn tool_folder(folder: &Path, tools: &[&str]) -> PathBuf {
     }
     bin
 }
+
+// What a script printed, and whether it passed
+pub struct ScriptOutcome {
+    pub passed: bool,
+    pub stdout: String,
+    pub stderr: String,
+}
+
+// Make an empty scratch folder for one test
+pub fn scratch(group: &str, name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// Run a script, with a folder of tools as its PATH when one is given, and echo what it printed
+pub fn run_script(mut command: Command, label: &str, path: Option<&Path>) -> ScriptOutcome {
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    let output = command.output().expect("the script runs");
+    let outcome = ScriptOutcome {
+        passed: output.status.success(),
+        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
+    };
+    println!("{label}: exit {}", if outcome.passed { "zero" } else { "non-zero" });
+    print!("{}", outcome.stdout);
+    eprint!("{}", outcome.stderr);
+    outcome
+}
